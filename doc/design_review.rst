@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by three reviewers who had no part in
+it and were given only the requirements and the plan. One looked for faults in
+normal operation, one at limits, errors and mode changes, and one against the
+budgets. They worked by hand calculation from the kit's model files and ran no
+simulation, so every threshold below is a hand estimate until the run named
+with it confirms it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Top and mid resets to a 0.9 V common mode hardly conduct at ss_cold
+       (NMOS gate drive 0.72 V against a threshold of 0.82 V to 0.94 V with
+       body effect). Top settles with a 0.4 us to 0.7 us time constant
+       against 250 ns of reset, so after a full-scale step the next code is
+       100 to 180 LSB off. Mid also swung from 0.03 V to 1.77 V.
+     - serious
+     - VCM is 0.45 V and the top reset is a standard NMOS with 1.17 V of
+       gate drive. The LSB sub-array does not sample. Its plates and mid sit
+       at ground while sampling, so mid stays within 0 V to VREF and resets
+       through an NMOS to ground. One input-only unit on the MSB side keeps
+       the sampled charge equal to the DAC's 32 units.
+     - ``reset`` bench at ss_cold (rows reset_top and reset_mid, 0.1 mV).
+       ``adc`` bench with its levels in alternating sign order.
+   * - R2
+     - Input TGs turn off near the top of the input range at ss_cold. At
+       0.855 V the NMOS has 0.765 V of drive against a 0.81 V threshold and
+       the PMOS in a VDDA well needs about 1.0 V. Plates stall 2 to 20 LSB
+       short at the +/-0.81 V levels.
+     - serious
+     - Input TG with an LVT NMOS of at least 0.5 um length and an LVT PMOS
+       whose n-well is tied to VREF. The absolute input range is up to
+       VREF + 0.3 V, where that well starts to conduct.
+     - ``tg`` bench at 1.62 V at every corner (row tg_tau, 30 ns). ``adc``
+       bench at ss_cold with its +/-0.81 V levels.
+   * - R3
+     - The driver PMOS, LVT but in a VDDA well, is off at ss_cold. With its
+       well on VREF it has 0.12 V of overdrive, and a pull-up sized for a
+       1.8 ns time constant slews for about 26 ns on the MSB step against
+       15 ns. Decisions near the major transitions go wrong, which the
+       static DAC rows cannot see.
+     - serious
+     - LVT driver PMOS with its n-well on VREF, sized for slew at ss_cold
+       (about 80 uA for the 16-unit group, binary below).
+     - ``step`` bench at ss_cold (row dac_step, 0.25 LSB at the comp_clk
+       edge). ``adc`` bench levels a few LSB either side of the quarter, half
+       and three-quarter transitions.
+   * - R4
+     - The bridge equation left out the bridge's own parallel parasitic and
+       mixed C0 with C0'. With 2 % across every MIM a bridge built like a
+       unit gives -0.61 LSB at all 31 rollovers, and the equation as first
+       written gives 0.63 LSB.
+     - serious
+     - The bridge is sized as the total mid-to-top capacitance
+       Cb = C_L*C0M'/(32*C0L' - C0M'), with MSB-side and LSB-side parasitics
+       kept apart. The array is checked by the weight of d5 against the LSB
+       sub-array with its termination.
+     - ``weight`` AC bench at every corner (row d5_weight). The model's unit
+       test against a hand-solved two-node network is not written yet.
+   * - R5
+     - No budget covered coupling from top to the LSB-side bottom-plate nets.
+       Each fF adds 1/1.69 LSB to its bit, so 0.34 fF in all fails the model
+       agreement row.
+     - major
+     - A budget of 0.08 fF from top to each LSB-side net, routing that keeps
+       those nets away from top, and a model that takes each bit's weight
+       from AC runs of the netlist.
+     - Not covered yet: it needs the drawn array and the model.
+   * - R6
+     - The mismatch budget assumed two averaging arrays, but the DAC bench
+       was not said to be differential. Judged per array the 38-of-40 row
+       fails with about 21 % probability. The bridge's own mismatch was
+       missing.
+     - major
+     - The ``dac`` bench takes rollover_dnl_lsb and rollover_pass on
+       topp - topn with the N array on the complement code, and logs each
+       array's own worst. Bridge mismatch is in the budget.
+     - 40-run ``dac`` set at ss_cold (row dac_mismatch_yield). The model's
+       Monte Carlo is not written yet.
+   * - R7
+     - Ca is fixed while C0 follows the MIM corner (53.0 fF, 61.3 fF and
+       45.5 fF at tt, ss_cold and ff_hot) and the wiring does not, which
+       moves the rollover by -0.07 LSB at ss_cold and +0.10 LSB at ff_hot.
+     - minor
+     - Cb is centred between the ss_cold and ff_hot targets, and the
+       rollover budget is split into corner drift, drawing, mismatch and
+       coupling.
+     - ``dac`` bench at ss_cold and ff_hot.
+   * - R8
+     - kT/C was taken on the 3.3 pF total, while the sample is set by the top
+       node (about 1.7 pF, 72 uV differential), and the input load at
+       ss_cold was larger than stated.
+     - minor
+     - Noise from the top-node capacitance at each corner, and TGs sized
+       with the ss_cold load.
+     - ``tg`` bench. The model's noise term is not written yet.
+   * - R9
+     - With N on the complement and both terminations grounded, zero input
+       converts to 511 and every threshold sits at an odd multiple of half an
+       LSB.
+     - minor
+     - The transfer is stated as built, code = floor(vdiff/LSB + 511.5), and
+       the SAR reference model and the Python tests use it.
+     - ``tests/test_linearity.py`` and the SAR smoke run. The transistor
+       conversion at 0 V and +/-0.88 mV against the SAR reference model
+       belongs to the SAR logic bench, which is not written yet.
+
+The reviewers found sound: the LSB of 1.758 mV, the 16-cycle schedule with no
+overlap of rst, samp and drv, the SR latch holding through the StrongARM
+reset, DAC settling once the drivers have overdrive, analog power near
+0.2 mW, reference charge through 20 ohm, hold leakage at ff_hot under 0.01
+LSB, midscale mismatch of about 0.115 LSB, a comparator pair offset of 2.7 mV,
+bias headroom at ss_cold, numerical accuracy and the CPU time of CI.

@@ -1,0 +1,125 @@
+.include bpswitch.spice
+
+.subckt cdac vin top mid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 samp drv rst vref vcm vdda vss
+
+* Every unit is a 5 um x 5 um MIM (53.0 fF at tt) of its own, so that each one
+* draws its own mismatch. The capm plate of every unit is on top or mid.
+
+* MSB SUB-ARRAY
+xcm9_1 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_2 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_3 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_4 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_5 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_6 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_7 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_8 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_9 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_10 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_11 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_12 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_13 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_14 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_15 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm9_16 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_1 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_2 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_3 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_4 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_5 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_6 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_7 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm8_8 top plate8 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm7_1 top plate7 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm7_2 top plate7 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm7_3 top plate7 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm7_4 top plate7 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm6_1 top plate6 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm6_2 top plate6 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcm5_1 top plate5 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcmx_1 top platex sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* LSB SUB-ARRAY
+xcl4_1 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_2 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_3 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_4 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_5 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_6 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_7 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_8 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_9 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_10 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_11 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_12 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_13 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_14 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_15 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl4_16 mid plate4 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_1 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_2 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_3 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_4 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_5 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_6 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_7 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl3_8 mid plate3 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl2_1 mid plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl2_2 mid plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl2_3 mid plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl2_4 mid plate2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl1_1 mid plate1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl1_2 mid plate1 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcl0_1 mid plate0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xclt_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* BRIDGE
+* Cb = C_L*C0M'/(32*C0L' - C0M') with C0M' = C0L' = C0 + p and C_L = 32*C0L' + CpL,
+* so Cb = (32*(C0 + p) + CpL)/31. With p = 1.0609 fF (2% of C0 at tt) and
+* CpL = 10 fF both fixed, and C0 = 53.05, 61.35, 45.48 fF at tt, ss, ff:
+*   target        56.17, 64.74, 48.37 fF
+*   MIM + 1.1015  56.18, 64.76, 48.36 fF (MIM 55.08 fF at tt)
+* The 5.255 um x 4.945 um MIM leaves -0.006 LSB of rollover DNL at ss and
+* +0.006 LSB at ff. Its met3 plate is on top, where a parasitic is only gain.
+xcb mid top sky130_fd_pr__cap_mim_m3_1 w=5.255 l=4.945
+
+* WIRE ESTIMATES
+* Plain capacitors stand in for routing until the array is extracted. Each
+* group has 2% of its units at tt across it (1.0609 fF a unit), mid has CpL and
+* top has its wiring. The values are kept to 0.1 aF because a rounding of 0.01 fF
+* on one group already shows as 0.006 LSB at its rollover.
+cw9 top plate9 16.9744f
+cw8 top plate8 8.4872f
+cw7 top plate7 4.2436f
+cw6 top plate6 2.1218f
+cw5 top plate5 1.0609f
+cwx top platex 1.0609f
+cw4 mid plate4 16.9744f
+cw3 mid plate3 8.4872f
+cw2 mid plate2 4.2436f
+cw1 mid plate1 2.1218f
+cw0 mid plate0 1.0609f
+cwt mid vss 1.0609f
+cwb mid top 1.1015f
+cpl mid vss 10f
+ctop top vss 30f
+
+* BOTTOM-PLATE SWITCHES
+xs9 vin plate9 d9 samp drv vref vdda vss bpswitch units=16
+xs8 vin plate8 d8 samp drv vref vdda vss bpswitch units=8
+xs7 vin plate7 d7 samp drv vref vdda vss bpswitch units=4
+xs6 vin plate6 d6 samp drv vref vdda vss bpswitch units=2
+xs5 vin plate5 d5 samp drv vref vdda vss bpswitch units=1
+xsx vin platex vss samp drv vref vdda vss bpswitch units=1
+xs4 plate4 d4 drv vref vdda vss bpdriver units=16
+xs3 plate3 d3 drv vref vdda vss bpdriver units=8
+xs2 plate2 d2 drv vref vdda vss bpdriver units=4
+xs1 plate1 d1 drv vref vdda vss bpdriver units=2
+xs0 plate0 d0 drv vref vdda vss bpdriver units=1
+
+* RESETS
+* Standard NMOS: top passes 0.45 V with 1.17 V of drive at ss and mid passes
+* ground, and both leak little while the converter holds at 85 C.
+xrt top rst vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm mid rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends cdac
