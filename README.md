@@ -25,7 +25,35 @@ first cut those parasitics are the schematic's wire-load estimates
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (wire loads estimated, no layout),
+simulated in the `signoff run signoff/embis.toml` run of .ci/run on this
+revision, at the corners of the limits file: tt (1.8 V, 27 C), ss_cold
+(1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
+worst corner is named.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.012 LSB | ff_hot |
+| runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 | ss_cold |
+| comparator, 0.9 mV to a valid decision | 20 ns | 0.81 ns | ss_cold |
+| comparator offset sigma, 40 mismatch runs | 5 mV | 3.59 mV | ss_cold |
+| whole converter, eight DC levels at 1 MS/s, endpoint error | 1.5 LSB | 0.11 LSB | every corner |
+| analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.137 mW | tt |
+| bias start-up after a 1 us ramp | 5 us | 0.04 us | ss_cold |
+| top reset error at the sampling instant | 0.1 mV | 1.3e-6 mV | ss_cold |
+| mid reset error at the sampling instant | 0.1 mV | 2.0e-10 mV | ss_cold |
+| input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 3.9 ns | ss_cold |
+| DAC step error at the comp_clk edge | 0.25 LSB | 0.0008 LSB | ss_cold |
+| AC weight of d5 against the LSB sub-array | 0.2 LSB | 0.013 LSB | ff_hot |
+
+The eight converter codes are the ideal ones, floor(vdiff/LSB + 511.5), at
+all three corners, so the 0.11 LSB is the quantisation of the chosen levels.
+The last five rows are the project's own, for the design review findings R1
+to R4 (doc/design_review.rst). The rows stated after
+extraction are met only on the schematic until the DAC is drawn. The model
+rows (ENOB, SFDR, model agreement) and the SAR logic's bench and flow rows
+are not measured yet. signoff/pending lists them with every part not built
+yet, and the run's verdict is SIGNOFF OPEN.
 
 ## Blocks
 
