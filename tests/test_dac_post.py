@@ -65,7 +65,7 @@ def test_short_midscale_step_on_one_side(tmp_path, side):
 
 
 def test_wide_step_fails_the_pass(tmp_path):
-    # The first rollover of P is 1.2 of its own steps wide: 0.6 LSB differential
+    # The first rollover of P is 1.2 of its own steps too wide: +0.6 LSB differential
     write_codes(tmp_path, lambda code: ideal_p(code) + 1.2 * STEP_UV * (code >= 32), ideal_n)
     code, values = run_post(tmp_path)
     assert code == 0

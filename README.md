@@ -26,8 +26,8 @@ first cut those parasitics are the schematic's wire-load estimates
 ## Results
 
 Every figure below is from the schematic (wire loads estimated, no layout),
-simulated in the `signoff run signoff/embis.toml` run of .ci/run on this
-revision, at the corners of the limits file: tt (1.8 V, 27 C), ss_cold
+simulated in the `signoff run signoff/embis.toml` run of .ci/run on commit
+3f54b03 (later commits change only documents and tests), at the corners of the limits file: tt (1.8 V, 27 C), ss_cold
 (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
 worst corner is named.
 
