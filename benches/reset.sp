@@ -1,5 +1,5 @@
 * Top and mid reset after the extremes a conversion leaves
-.include ../spice/cdac.spice
+.include ../spice/dac_side.spice
 
 .param vcm=0.45
 .option num_threads=1 method=gear
@@ -45,8 +45,8 @@ xbp one 0 0 vddd vddd dp sky130_fd_sc_hd__buf_2
 xbn zero 0 0 vddd vddd dn sky130_fd_sc_hd__buf_2
 
 * DAC
-xdacp vinp topp midp dp dp dp dp dp dp dp dp dp dp samp drv rst vref vcm vdda 0 cdac
-xdacn vinn topn midn dn dn dn dn dn dn dn dn dn dn samp drv rst vref vcm vdda 0 cdac
+xdacp vinp topp midp dp dp dp dp dp dp dp dp dp dp samp drv rst vref vcm vdda 0 dac_side
+xdacn vinn topn midn dn dn dn dn dn dn dn dn dn dn samp drv rst vref vcm vdda 0 dac_side
 * Estimated input of the comparator preamplifier on each top plate
 cinp topp 0 20f
 cinn topn 0 20f

@@ -1,5 +1,5 @@
 * DAC settling on the first trial and on the bit-8 trial after a rejected MSB
-.include ../spice/cdac.spice
+.include ../spice/dac_side.spice
 
 .param vcm=0.45
 .option num_threads=1 method=gear
@@ -71,8 +71,8 @@ xbn1 lown 0 0 vddd vddd dn1 sky130_fd_sc_hd__buf_2
 xbn0 lown 0 0 vddd vddd dn0 sky130_fd_sc_hd__buf_2
 
 * DAC
-xdacp vinp topp midp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 samp drv rst vref vcm vdda 0 cdac
-xdacn vinn topn midn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 samp drv rst vref vcm vdda 0 cdac
+xdacp vinp topp midp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 samp drv rst vref vcm vdda 0 dac_side
+xdacn vinn topn midn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 samp drv rst vref vcm vdda 0 dac_side
 * Estimated input of the comparator preamplifier on each top plate
 cinp topp 0 20f
 cinn topn 0 20f

@@ -1,5 +1,5 @@
 * Weight of d5 at top against the LSB sub-array with its termination
-.include ../spice/cdac.spice
+.include ../spice/dac_side.spice
 
 .param vcm=0.45
 .option num_threads=1
@@ -34,7 +34,7 @@ vd1 d1 0 {on1*vdd}
 vd0 d0 0 {on0*vdd}
 
 * DAC
-xdac vin top mid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 samp drv rst vref vcm vdda 0 cdac
+xdac vin top mid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 samp drv rst vref vcm vdda 0 dac_side
 * Estimated input of the comparator preamplifier
 cin top 0 20f
 

@@ -1,9 +1,13 @@
 .include bpswitch.spice
 
-.subckt cdac vin top mid d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 samp drv rst vref vcm vdda vss
+.subckt cdac vin top mid samp rst vcm vref vss
++ sampb9 sampb8 sampb7 sampb6 sampb5 sampbx
++ pg9 ng9 pg8 ng8 pg7 ng7 pg6 ng6 pg5 ng5 pgx ngx
++ pg4 ng4 pg3 ng3 pg2 ng2 pg1 ng1 pg0 ng0
 
 * Every unit is a 5 um x 5 um MIM (53.0 fF at tt) of its own, so that each one
-* draws its own mismatch. The capm plate of every unit is on top or mid.
+* draws its own mismatch. The capm plate of every unit is on top or mid. The
+* drawn array adds a ring of dummy units tied to vss, which LVS drops.
 
 * MSB SUB-ARRAY
 xcm9_1 top plate9 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -83,39 +87,18 @@ xclt_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * +0.006 LSB at ff. Its met3 plate is on top, where a parasitic is only gain.
 xcb mid top sky130_fd_pr__cap_mim_m3_1 w=5.255 l=4.945
 
-* WIRE ESTIMATES
-* Plain capacitors stand in for routing until the array is extracted. Each
-* group has 2% of its units at tt across it (1.0609 fF a unit), mid has CpL and
-* top has its wiring. The values are kept to 0.1 aF because a rounding of 0.01 fF
-* on one group already shows as 0.006 LSB at its rollover.
-cw9 top plate9 16.9744f
-cw8 top plate8 8.4872f
-cw7 top plate7 4.2436f
-cw6 top plate6 2.1218f
-cw5 top plate5 1.0609f
-cwx top platex 1.0609f
-cw4 mid plate4 16.9744f
-cw3 mid plate3 8.4872f
-cw2 mid plate2 4.2436f
-cw1 mid plate1 2.1218f
-cw0 mid plate0 1.0609f
-cwt mid vss 1.0609f
-cwb mid top 1.1015f
-cpl mid vss 10f
-ctop top vss 30f
-
 * BOTTOM-PLATE SWITCHES
-xs9 vin plate9 d9 samp drv vref vdda vss bpswitch units=16
-xs8 vin plate8 d8 samp drv vref vdda vss bpswitch units=8
-xs7 vin plate7 d7 samp drv vref vdda vss bpswitch units=4
-xs6 vin plate6 d6 samp drv vref vdda vss bpswitch units=2
-xs5 vin plate5 d5 samp drv vref vdda vss bpswitch units=1
-xsx vin platex vss samp drv vref vdda vss bpswitch units=1
-xs4 plate4 d4 drv vref vdda vss bpdriver units=16
-xs3 plate3 d3 drv vref vdda vss bpdriver units=8
-xs2 plate2 d2 drv vref vdda vss bpdriver units=4
-xs1 plate1 d1 drv vref vdda vss bpdriver units=2
-xs0 plate0 d0 drv vref vdda vss bpdriver units=1
+xs9 vin plate9 samp sampb9 pg9 ng9 vref vss bpswitch units=16
+xs8 vin plate8 samp sampb8 pg8 ng8 vref vss bpswitch units=8
+xs7 vin plate7 samp sampb7 pg7 ng7 vref vss bpswitch units=4
+xs6 vin plate6 samp sampb6 pg6 ng6 vref vss bpswitch units=2
+xs5 vin plate5 samp sampb5 pg5 ng5 vref vss bpswitch units=1
+xsx vin platex samp sampbx pgx ngx vref vss bpswitch units=1
+xs4 plate4 pg4 ng4 vref vss bpdriver units=16
+xs3 plate3 pg3 ng3 vref vss bpdriver units=8
+xs2 plate2 pg2 ng2 vref vss bpdriver units=4
+xs1 plate1 pg1 ng1 vref vss bpdriver units=2
+xs0 plate0 pg0 ng0 vref vss bpdriver units=1
 
 * RESETS
 * Standard NMOS: top passes 0.45 V with 1.17 V of drive at ss and mid passes

@@ -1,5 +1,5 @@
 * Embis converter core: two DAC sides, comparator, bias and the control buffers
-.include cdac.spice
+.include dac_side.spice
 .include comparator.spice
 .include bias.spice
 
@@ -38,9 +38,9 @@ xbn0 dn0 vss vss vddd vddd dnb0 sky130_fd_sc_hd__buf_2
 * DAC
 * P takes the trial code and N its complement, so the top plates stay near VCM
 xdacp vinp topp midp dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dpb1 dpb0
-+ samp_b drv_b rst_b vref vcm vdda vss cdac
++ samp_b drv_b rst_b vref vcm vdda vss dac_side
 xdacn vinn topn midn dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0
-+ samp_b drv_b rst_b vref vcm vdda vss cdac
++ samp_b drv_b rst_b vref vcm vdda vss dac_side
 
 * COMPARATOR
 * A trial bit is kept when topp is below topn, so topn goes to the positive input

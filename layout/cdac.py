@@ -1,0 +1,454 @@
+"""Draw one Embis DAC side (cell cdac) into a GDS file.
+
+Usage: python3 layout/cdac.py build/cdac.gds
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# LAYERS
+NWELL, DIFF, TAP, POLY, LICON, LI = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20)
+MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
+VIA3, MET4, CAPM, NSDM, PSDM, LVTN, NPC = (70, 44), (71, 20), (89, 44), (93, 44), (94, 20), (125, 44), (95, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# ARRAY GEOMETRY
+UNIT = 5.0        # capm side of a unit
+PITCH = 7.2       # 2.2 um gaps keep a via2 tab 1.4 um from the next unit's capm
+COLUMNS, ROWS = 10, 6
+ARRAY_Y = 27.0    # lowest dummy row
+BUS_Y = [25.0, 23.8, 22.6, 21.4, 20.2, 19.0]
+STRIP_OFFSETS = {1: [2.5], 2: [0.9, 4.1], 3: [0.9, 2.5, 4.1]}
+LSB_X = 84.0      # keeps every LSB plate strip 15 um from the bridge, which is top
+
+# Common centroid on the 4 x 8 interior: each pair of places symmetric about
+# the centre belongs to one group.
+MSB_MAP = ["99877899",
+           "998x6899",
+           "99865899",
+           "99877899"]
+LSB_MAP = [row.replace("9", "4").replace("8", "3").replace("7", "2").replace("6", "1")
+           .replace("5", "0").replace("x", "t") for row in MSB_MAP]
+MSB_NETS = {"9": "plate9", "8": "plate8", "7": "plate7", "6": "plate6", "5": "plate5", "x": "platex"}
+LSB_NETS = {"4": "plate4", "3": "plate3", "2": "plate2", "1": "plate1", "0": "plate0", "t": "vss"}
+UNITS = {"9": 16, "8": 8, "7": 4, "6": 2, "5": 1, "x": 1, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
+
+# SWITCH ROW
+NMOS_TOP = 6.72   # strips of the NMOS row end here, the widest NMOS is 6.72 um
+PMOS_TOP = 16.0   # PMOS diffusions hang from here, the widest is 8 um
+PMOS_BOTTOM = 8.0
+RAIL = {"samp": -0.55, "rst": -1.25, "nplate": 3.3, "vss": 4.6, "nvin": 5.9,
+        "pvin": 9.0, "vref": 10.3, "pplate": 11.6}
+PAD_OFFSET = 0.55  # gate contact centre from the diffusion edge
+NTAP_Y, PTAP_Y = 17.4, -1.9
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        index = self.layout.layer(*layer)
+        left, right = sorted((snap(x1), snap(x2)))
+        bottom, top = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, side):
+        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+    def label(self, layer, text, x, y):
+        index = self.layout.layer(*LABEL[layer])
+        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    # VIAS
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        self.box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.box(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+        self.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.box(MET3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    def via3_cut(self, x, y):
+        self.square(VIA3, x, y, 0.2)
+        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+    # CONTACT COLUMNS
+    def contact_column(self, x, y1, y2):
+        """licon, li, mcon and a met1 strip up a source or drain, centred on x."""
+        count = max(1, int((y2 - y1 - 0.12 + 0.17) // 0.34))
+        start = (y1 + y2) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            self.square(LICON, x, start + k * 0.34, 0.17)
+        low, high = start - 0.085 - 0.08, start + (count - 1) * 0.34 + 0.085 + 0.08
+        self.box(LI, x - 0.085, low, x + 0.085, high)
+        mcons = max(1, int((high - low - 0.16 + 0.19) // 0.36))
+        first = (low + high) / 2 - (mcons - 1) * 0.18
+        for k in range(mcons):
+            self.square(MCON, x, first + k * 0.36, 0.17)
+
+    def gate_contact(self, x, y):
+        self.square(LICON, x, y, 0.17)
+        self.square(POLY, x, y, 0.34)
+        self.square(NPC, x, y, 0.37)
+        self.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        self.square(MCON, x, y, 0.17)
+        self.box(MET1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+
+    def mos(self, x, edge, width, length, up, strip_end):
+        """One single-finger transistor with its gate along y.
+
+        The diffusion starts at edge and grows up (NMOS row) or down (PMOS row),
+        the gate contact sits beyond edge, and both source and drain strips run
+        on met1 from edge to strip_end. Returns (source x, gate x, drain x)."""
+        sd = 0.31
+        sign = 1 if up else -1
+        far = edge + sign * width
+        self.box(DIFF, x, edge, x + 2 * sd + length, far)
+        gate_x = x + sd + length / 2
+        pad_y = edge - sign * PAD_OFFSET
+        self.box(POLY, x + sd, far + sign * 0.13, x + sd + length, pad_y)
+        self.gate_contact(gate_x, pad_y)
+        source_x, drain_x = x + 0.145, x + 2 * sd + length - 0.145
+        for strip_x in (source_x, drain_x):
+            self.contact_column(strip_x, min(edge, far), max(edge, far))
+            self.box(MET1, strip_x - 0.13, edge, strip_x + 0.13, strip_end)
+        return source_x, gate_x, drain_x, pad_y
+
+
+# UNIT ARRAY
+def unit_origin(block_x, row, column):
+    return block_x + column * PITCH, ARRAY_Y + row * PITCH
+
+
+def draw_block(cell, block_x, group_map, nets, plate_net, spine_x, spine_bottom):
+    """One 4 x 8 block with its dummy ring. Returns {group: [strip x]}."""
+    strips = {}
+
+    # dummy ring on one vss met3 frame
+    x1, y1 = block_x - 0.14, ARRAY_Y - 0.14
+    x2, y2 = block_x + (COLUMNS - 1) * PITCH + UNIT + 0.14, ARRAY_Y + (ROWS - 1) * PITCH + UNIT + 0.14
+    cell.box(MET3, x1, y1, x2, y1 + UNIT + 0.28)
+    cell.box(MET3, x1, y2 - UNIT - 0.28, x2, y2)
+    cell.box(MET3, x1, y1, x1 + UNIT + 0.28, y2)
+    cell.box(MET3, x2 - UNIT - 0.28, y1, x2, y2)
+    ring = ([(0, c) for c in range(COLUMNS)] + [(r, COLUMNS - 1) for r in range(1, ROWS)]
+            + [(ROWS - 1, c) for c in range(COLUMNS - 2, -1, -1)] + [(r, 0) for r in range(ROWS - 2, 0, -1)])
+    for row, column in ring:
+        ux, uy = unit_origin(block_x, row, column)
+        cell.box(CAPM, ux, uy, ux + UNIT, uy + UNIT)
+    for (row_a, col_a), (row_b, col_b) in zip(ring, ring[1:] + ring[:1]):
+        ax, ay = unit_origin(block_x, row_a, col_a)
+        bx, by = unit_origin(block_x, row_b, col_b)
+        if col_a == col_b:
+            x = ax + UNIT / 2
+            low, high = min(ay, by) + UNIT, max(ay, by)
+            cell.box(MET4, x - 0.5, low - 0.665, x + 0.5, high + 0.665)
+            for offset in (-0.3, 0.3):
+                cell.via3_cut(x + offset, low - 0.3)
+                cell.via3_cut(x + offset, high + 0.3)
+                cell.via3_cut(x + offset, (low + high) / 2)
+        else:
+            y = ay + UNIT / 2
+            low, high = min(ax, bx) + UNIT, max(ax, bx)
+            cell.box(MET4, low - 0.665, y - 0.5, high + 0.665, y + 0.5)
+            for offset in (-0.3, 0.3):
+                cell.via3_cut(low - 0.3, y + offset)
+                cell.via3_cut(high + 0.3, y + offset)
+                cell.via3_cut((low + high) / 2, y + offset)
+
+    # interior units, each on a met3 plate of its own with a via2 tab below
+    for index, text in enumerate(reversed(group_map)):
+        row = index + 1
+        for column_index, group in enumerate(text):
+            column = column_index + 1
+            present = sorted(set(line[column_index] for line in group_map), key=lambda g: "98765x43210t".index(g))
+            offset = STRIP_OFFSETS[len(present)][present.index(group)]
+            ux, uy = unit_origin(block_x, row, column)
+            cell.box(CAPM, ux, uy, ux + UNIT, uy + UNIT)
+            cell.box(MET3, ux - 0.14, uy - 0.14, ux + UNIT + 0.14, uy + UNIT + 0.14)
+            strip_x = ux + offset
+            cell.box(MET3, strip_x - 0.25, uy - 0.6, strip_x + 0.25, uy)
+            cell.via2(strip_x, uy - 0.4)
+            strips.setdefault(group, set()).add((strip_x, uy - 0.4))
+            for dx in (-0.2, 0.2):
+                for dy in (-0.2, 0.2):
+                    cell.via3_cut(ux + UNIT / 2 + dx, uy + UNIT / 2 + dy)
+
+    # plate mesh on met4 over the interior rows, joined by a spine outside the ring
+    # Every strip runs on to the middle of the channel beyond the last interior
+    # unit, so that each unit's plate lies under the same met4 and carries the
+    # same parallel parasitic.
+    left = block_x + PITCH - (PITCH - UNIT) / 2
+    right = block_x + 8 * PITCH + UNIT + (PITCH - UNIT) / 2
+    for row in range(1, ROWS - 1):
+        yc = ARRAY_Y + row * PITCH + UNIT / 2
+        cell.box(MET4, min(left, spine_x), yc - 0.5, max(right, spine_x), yc + 0.5)
+    top_y = ARRAY_Y + (ROWS - 2) * PITCH + UNIT / 2 + 0.5
+    cell.box(MET4, spine_x - 0.5, spine_bottom, spine_x + 0.5, top_y)
+    cell.label(MET4, plate_net, spine_x, top_y - 0.5)
+    return {group: sorted(points) for group, points in strips.items()}
+
+
+def gap_x(block_x, gap):
+    """Centre of the channel between columns gap - 1 and gap."""
+    return block_x + (gap - 1) * PITCH + UNIT + (PITCH - UNIT) / 2
+
+
+def draw_buses(cell, strips, order, risers):
+    """Met1 buses under a block, met2 strips down to them, met3 risers up to them."""
+    for group, bus_y in zip(order, BUS_Y):
+        xs = [x for x, _ in strips.get(group, [])] + [risers[group]]
+        cell.box(MET1, min(xs) - 0.2, bus_y - 0.2, max(xs) + 0.2, bus_y + 0.2)
+        for x, tab_y in strips.get(group, []):
+            cell.box(MET2, x - 0.25, bus_y - 0.2, x + 0.25, tab_y + 0.185)
+            cell.square(VIA1, x, bus_y, 0.15)
+        riser = risers[group]
+        cell.square(VIA1, riser, bus_y, 0.15)
+        cell.box(MET2, riser - 0.2, bus_y - 0.2, riser + 0.2, bus_y + 0.2)
+        cell.square(VIA2, riser, bus_y, 0.2)
+        cell.box(MET3, riser - 0.25, bus_y - 0.25, riser + 0.25, bus_y + 0.25)
+
+
+# SWITCHES
+def draw_msb_slice(cell, x, units, plate_x, names):
+    """Input gate and plate driver of one MSB group. Returns its rail taps."""
+    width = snap(units * 0.42)
+    tgn = cell.mos(x, 0.0, width, 0.5, True, NMOS_TOP)
+    cell.box(LVTN, x - 0.18, -0.18, x + 1.12 + 0.18, width + 0.18)
+    pd = cell.mos(x + 1.82, 0.0, width, 0.15, True, NMOS_TOP)
+    tgp = cell.mos(x, PMOS_TOP, width, 0.35, False, PMOS_BOTTOM)
+    pu = cell.mos(x + 1.3, PMOS_TOP, snap(units * 0.5), 0.35, False, PMOS_BOTTOM)
+    cell.via1(tgn[1], RAIL["samp"])
+    cell.label(MET1, names["ng"], pd[1], pd[3])
+    cell.label(MET1, names["sampb"], tgp[1], tgp[3])
+    cell.label(MET1, names["pg"], pu[1], pu[3])
+    plate_stubs(cell, [tgn[2], pd[0]], [tgp[2], pu[0]], plate_x)
+    return {"nvin": [tgn[0]], "vss": [pd[2]], "pvin": [tgp[0]], "vref": [pu[2]]}
+
+
+def draw_lsb_slice(cell, x, units, plate_x, names):
+    width = snap(units * 0.42)
+    pd = cell.mos(x + 1.82, 0.0, width, 0.15, True, NMOS_TOP)
+    pu = cell.mos(x + 1.3, PMOS_TOP, snap(units * 0.5), 0.35, False, PMOS_BOTTOM)
+    cell.label(MET1, names["ng"], pd[1], pd[3])
+    cell.label(MET1, names["pg"], pu[1], pu[3])
+    plate_stubs(cell, [pd[0]], [pu[0]], plate_x)
+    return {"vss": [pd[2]], "vref": [pu[2]]}
+
+
+def plate_stubs(cell, nmos_drains, pmos_drains, plate_x):
+    for rail, drains in (("nplate", nmos_drains), ("pplate", pmos_drains)):
+        y = RAIL[rail]
+        for drain in drains:
+            cell.via1(drain, y)
+        xs = drains + [plate_x]
+        cell.box(MET2, min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
+        cell.via2(plate_x, y)
+    cell.box(MET3, plate_x - 0.25, RAIL["nplate"] - 0.25, plate_x + 0.25, BUS_Y[0])
+
+
+def draw_top_reset(cell, spine_x):
+    """NMOS reset in the switch row whose drain strip lies under the top spine."""
+    origin = spine_x - (0.31 + 0.15 + 0.31 - 0.145)
+    source, gate, drain, pad_y = cell.mos(origin, 0.0, 1.0, 0.15, True, NMOS_TOP)
+    cell.box(MET1, gate - 0.16, RAIL["rst"] - 0.145, gate + 0.16, pad_y)
+    cell.via1(gate, RAIL["rst"])
+    cell.via1(drain, 1.5)
+    cell.via2(drain, 1.5)
+    cell.via3(drain, 1.5)
+    cell.box(MET3, drain - 0.25, 1.25, drain + 0.25, 1.75)
+    return source
+
+
+def draw_mid_reset(cell, spine_x, frame_x, edge):
+    """NMOS reset beside the LSB ring, so that mid never leaves the array on a
+    long strip. Its source joins the ring's met3 in the channel below the first
+    interior row, and its gate is fed up from the rst rail on met2."""
+    x = spine_x + 1.0
+    source, gate, drain, pad_y = cell.mos(x, edge, 0.42, 0.15, True, edge + 3.2)
+    cell.box(NSDM, x - 0.125, edge - 0.125, x + 0.895, edge + 0.545)
+    cell.via1(drain, edge + 2.8)
+    cell.via2(drain, edge + 2.8)
+    cell.via3(drain, edge + 2.8)
+    cell.box(MET3, drain - 0.25, edge + 2.55, drain + 0.25, edge + 3.05)
+
+    # substrate tap beside the source
+    cell.box(TAP, x - 1.3, edge, x - 0.9, edge + 0.42)
+    cell.box(PSDM, x - 1.425, edge - 0.125, x - 0.775, edge + 0.545)
+    cell.contact_column(x - 1.1, edge, edge + 0.42)
+    cell.box(MET1, x - 1.23, edge, x - 0.97, edge + 2.2)
+    cell.box(MET1, x - 1.23, edge + 1.94, source + 0.13, edge + 2.2)
+    cell.box(MET4, spine_x - 0.5, edge + 2.8 - 0.25, drain + 0.165, edge + 2.8 + 0.25)
+    channel = edge + 1.1
+    cell.via1(source, channel)
+    cell.via2(source, channel)
+    cell.box(MET3, frame_x - 0.5, channel - 0.25, source + 0.165, channel + 0.25)
+    cell.via1(gate, pad_y)
+    cell.box(MET2, gate - 0.15, RAIL["rst"] - 0.2, gate + 0.15, pad_y + 0.13)
+    return gate
+
+
+def draw_taps(cell, x1, x2):
+    # substrate tap along the bottom, joined to the vss rail at the right end
+    cell.box(TAP, x1, PTAP_Y - 0.22, x2, PTAP_Y + 0.22)
+    cell.box(PSDM, x1 - 0.125, PTAP_Y - 0.325, x2 + 0.125, PTAP_Y + 0.325)
+    tap_row(cell, x1, x2, PTAP_Y)
+    cell.box(MET1, x2 - 1.2, PTAP_Y - 0.13, x2 - 0.34, PTAP_Y + 0.13)
+    cell.box(MET1, x2 - 0.6, PTAP_Y - 0.13, x2 - 0.34, RAIL["vss"] + 0.1)
+    cell.via1(x2 - 0.47, RAIL["vss"])
+
+    # well tap along the top of the PMOS row, joined to the vref rail at the left end
+    cell.box(TAP, x1, NTAP_Y - 0.22, x2, NTAP_Y + 0.22)
+    cell.box(NSDM, x1 - 0.125, NTAP_Y - 0.325, x2 + 0.125, NTAP_Y + 0.325)
+    tap_row(cell, x1, x2, NTAP_Y)
+    cell.box(MET1, x1 + 0.34, RAIL["vref"] - 0.1, x1 + 0.6, NTAP_Y + 0.13)
+    cell.via1(x1 + 0.47, RAIL["vref"])
+
+
+def tap_row(cell, x1, x2, y):
+    count = int((x2 - x1 - 0.2) // 0.34)
+    for k in range(count):
+        cell.square(LICON, x1 + 0.185 + k * 0.34, y, 0.17)
+    li_end = x1 + 0.185 + (count - 1) * 0.34 + 0.165
+    cell.box(LI, x1 + 0.02, y - 0.085, li_end, y + 0.085)
+    mcons = int((li_end - x1 - 0.25 - 0.085) // 0.36) + 1
+    for k in range(mcons):
+        cell.square(MCON, x1 + 0.25 + k * 0.36, y, 0.17)
+    cell.box(MET1, x1 + 0.1, y - 0.13, x1 + 0.25 + (mcons - 1) * 0.36 + 0.2, y + 0.13)
+
+
+def rail(cell, name, points, x1, x2):
+    y = RAIL[name]
+    cell.box(MET2, x1, y - 0.2, x2, y + 0.2)
+    for x in points:
+        cell.via1(x, y)
+
+
+# BRIDGE
+def bridge_size():
+    text = (ROOT / "spice" / "cdac.spice").read_text()
+    found = re.search(r"^xcb\s+mid\s+top\s+sky130_fd_pr__cap_mim_m3_1\s+w=([\d.]+)\s+l=([\d.]+)", text, re.M)
+    if not found:
+        raise SystemExit("cdac.py: no bridge (xcb mid top ... w= l=) in spice/cdac.spice")
+    return float(found.group(1)), float(found.group(2))
+
+
+def draw_bridge(cell, x, top_y, mid_y):
+    """Bridge MIM with capm on mid (centred on mid_y) and a met3 tab down to top_y."""
+    width, length = bridge_size()
+    y = snap(mid_y - length / 2)
+    cell.box(CAPM, x, y, x + width, y + length)
+    cell.box(MET3, x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
+    cell.box(MET3, x - 0.14, top_y - 0.4, x + 0.46, y)
+    cell.via3(x + 0.16, top_y)
+    cx = snap(x + width / 2)
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            cell.via3_cut(cx + dx, mid_y + dy)
+    return cx, x + width + 0.14
+
+
+def main(path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = Cell(layout, "cdac")
+
+    # BLOCKS
+    top_spine = -1.3
+    mid_spine = LSB_X + (COLUMNS - 1) * PITCH + UNIT + 1.3
+    ring_bottom = ARRAY_Y + UNIT
+    msb = draw_block(cell, 0.0, MSB_MAP, MSB_NETS, "top", top_spine, PTAP_Y + 3.0)
+    lsb = draw_block(cell, LSB_X, LSB_MAP, LSB_NETS, "mid", mid_spine, ring_bottom + 2.3)
+
+    # BRIDGE
+    row1 = ARRAY_Y + PITCH + UNIT / 2
+    row2 = row1 + PITCH
+    bridge_x = 71.6
+    bridge_mid, _ = draw_bridge(cell, bridge_x, row1, row2)
+    cell.box(MET4, 8 * PITCH + UNIT / 2, row1 - 0.5, bridge_x + 0.5, row1 + 0.5)
+    cell.box(MET4, bridge_mid - 0.5, row2 - 0.5, LSB_X + PITCH + UNIT / 2, row2 + 0.5)
+
+    # SWITCH SLICES, EACH UNDER A CHANNEL
+    taps = {}
+    msb_order = ["9", "8", "7", "6", "5", "x"]
+    lsb_order = ["4", "3", "2", "1", "0", "t"]
+    msb_risers = {group: gap_x(0.0, k + 1) for k, group in enumerate(msb_order)}
+    lsb_risers = {group: gap_x(LSB_X, k + 1) for k, group in enumerate(lsb_order[:-1])}
+    msb_frame_drop = gap_x(0.0, 7)
+    lsb_frame_drop = gap_x(LSB_X, 6)
+    lsb_risers["t"] = lsb_frame_drop
+    for group in msb_order:
+        names = {"ng": f"ng{group}", "pg": f"pg{group}", "sampb": f"sampb{group}"}
+        found = draw_msb_slice(cell, msb_risers[group] - 1.3, UNITS[group], msb_risers[group], names)
+        for key, points in found.items():
+            taps.setdefault(key, []).extend(points)
+    for group in lsb_order[:-1]:
+        names = {"ng": f"ng{group}", "pg": f"pg{group}"}
+        found = draw_lsb_slice(cell, lsb_risers[group] - 1.3, UNITS[group], lsb_risers[group], names)
+        for key, points in found.items():
+            taps.setdefault(key, []).extend(points)
+
+    # BUSES
+    draw_buses(cell, msb, msb_order, msb_risers)
+    draw_buses(cell, lsb, lsb_order, lsb_risers)
+
+    # FRAMES TO VSS
+    for drop in (msb_frame_drop, lsb_frame_drop):
+        cell.box(MET3, drop - 0.25, RAIL["vss"] - 0.25, drop + 0.25, ARRAY_Y)
+        cell.via2(drop, RAIL["vss"])
+
+    # RESETS
+    vcm_x = draw_top_reset(cell, top_spine)
+    cell.label(MET1, "vcm", vcm_x, 0.3)
+    frame_right = LSB_X + (COLUMNS - 1) * PITCH + UNIT + 0.14
+    mid_gate = draw_mid_reset(cell, mid_spine, frame_right, ring_bottom)
+
+    # RAILS
+    first = msb_risers["9"] - 1.6
+    msb_last = msb_risers["x"] + 1.6
+    row_end = lsb_frame_drop + 1.2
+    rail(cell, "samp", [], first, msb_last)
+    rail(cell, "rst", [], top_spine - 1.0, mid_gate + 0.15)
+    rail(cell, "nvin", taps["nvin"], first, msb_last)
+    rail(cell, "pvin", taps["pvin"], first, msb_last)
+    cell.box(MET2, first, RAIL["nvin"] - 0.2, first + 0.4, RAIL["pvin"] + 0.2)
+    rail(cell, "vss", taps["vss"], first, row_end)
+    rail(cell, "vref", taps["vref"], first - 0.8, row_end)
+    for name, y in (("samp", RAIL["samp"]), ("rst", RAIL["rst"]), ("vin", RAIL["nvin"]),
+                    ("vss", RAIL["vss"]), ("vref", RAIL["vref"])):
+        cell.label(MET2, name, first + 0.2, y)
+
+    # WELL, IMPLANTS AND TAPS
+    cell.box(NWELL, first - 0.9, PMOS_BOTTOM - 0.7, row_end + 0.3, NTAP_Y + 0.5)
+    cell.box(LVTN, first - 0.2, PMOS_BOTTOM - 0.18, msb_last + 0.2, PMOS_TOP + 0.18)
+    cell.box(LVTN, lsb_risers["4"] - 1.6, PMOS_BOTTOM - 0.18, lsb_risers["0"] + 1.6, PMOS_TOP + 0.18)
+    cell.box(PSDM, first - 0.2, PMOS_BOTTOM - 0.125, row_end - 0.4, PMOS_TOP + 0.125)
+    cell.box(NSDM, top_spine - 1.2, -0.125, row_end - 0.4, NMOS_TOP + 0.125)
+    draw_taps(cell, first - 0.7, row_end)
+
+    layout.write(str(path))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        raise SystemExit(__doc__)
+    Path(sys.argv[1]).parent.mkdir(parents=True, exist_ok=True)
+    main(sys.argv[1])
