@@ -64,8 +64,9 @@ with it confirms it. No requirement was eased.
        Cb = C_L*C0M'/(32*C0L' - C0M'), with MSB-side and LSB-side parasitics
        kept apart. The array is checked by the weight of d5 against the LSB
        sub-array with its termination.
-     - ``weight`` AC bench at every corner (row d5_weight). The model's unit
-       test against a hand-solved two-node network is not written yet.
+     - ``weight`` AC bench at every corner (row d5_weight). The bridge
+       equations are tested against a hand-solved two-node network with
+       different MSB-side and LSB-side parasitics (tests/test_bridge.py).
    * - R5
      - No budget covered coupling from top to the LSB-side bottom-plate nets.
        Each fF adds 1/1.69 LSB to its bit, so 0.34 fF in all fails the model
@@ -74,7 +75,10 @@ with it confirms it. No requirement was eased.
      - A budget of 0.08 fF from top to each LSB-side net, routing that keeps
        those nets away from top, and a model that takes each bit's weight
        from AC runs of the netlist.
-     - Not covered yet: it needs the drawn array and the model.
+     - ``bridge`` bench at every corner (row bridge_top_lsb_coupling,
+       0.08 fF from top to each LSB-side plate net). It reads the schematic,
+       which has no such coupling, until the layout is extracted. The model
+       is not written yet.
    * - R6
      - The mismatch budget assumed two averaging arrays, but the DAC bench
        was not said to be differential. Judged per array the 38-of-40 row
@@ -94,7 +98,8 @@ with it confirms it. No requirement was eased.
      - Cb is centred between the ss_cold and ff_hot targets, and the
        rollover budget is split into corner drift, drawing, mismatch and
        coupling.
-     - ``dac`` bench at ss_cold and ff_hot.
+     - ``dac`` bench at ss_cold and ff_hot. ``bridge`` bench (rows
+       bridge_step_typical and bridge_step_extremes).
    * - R8
      - kT/C was taken on the 3.3 pF total, while the sample is set by the top
        node (about 1.7 pF, 72 uV differential), and the input load at

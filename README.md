@@ -68,7 +68,7 @@ yet, and the run's verdict is SIGNOFF OPEN.
 | spice/comparator.spice | preamp, StrongARM and SR latch |
 | spice/embis_adc.spice | both DAC sides, comparator, bias and the kit buffers that drive the DAC controls |
 | rtl/sar_ctrl.sv | SAR controller; rtl/sar_cosim.sv wraps it for ngspice's d_cosim |
-| embis/ | endpoint fit, DNL and INL (linearity.py) and log reading (readout.py) |
+| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), and the bridge sizing from a netlist's capacitors (bridge.py) |
 
 The converter benches run the SAR logic in Icarus through d_cosim, behind kit
 sky130_fd_sc_hd buffers simulated as transistors. Every other part is
