@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-.PHONY: all rtl layout sim pytest test clean
+.PHONY: all rtl layout bridge sim pytest test clean
 
 all: rtl layout
 
@@ -18,6 +18,18 @@ layout: build/cdac.gds
 
 build/cdac.gds: layout/cdac.py spice/cdac.spice
 	$(PYTHON) layout/cdac.py build/cdac.gds
+
+# BRIDGE CENTRING
+# The bridge bench at ss_cold and ff_hot on the extracted array, then the MIM
+# whose rollover steps at the two corners are equal and opposite. A missed row
+# ends signoff sim with an error, so only a missing log stops the target.
+bridge: layout
+	mkdir -p build/bridge
+	for corner in ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/embis.toml bridge --corner $$corner > build/bridge/$$corner.out; \
+	    cp build/signoff/embis.sim.bridge/spec/bridge/$$corner/command.log build/bridge/$$corner.log || exit 1; \
+	done
+	$(PYTHON) benches/bridge_centre.py build/bridge/ss_cold.log build/bridge/ff_hot.log
 
 # SIMULATION
 # One run of the whole converter at the typical corner, eight levels at 1 MS/s

@@ -181,6 +181,9 @@ def _add_parasitic(array, first, second, farads):
 
 
 def _add_mim(array, name, nodes, params, scale):
+    # The dummy ring of the drawn array has both plates on vss and holds no charge.
+    if nodes[0] == nodes[1] == TERMINATION:
+        return
     if nodes[0] == nodes[1]:
         raise ValueError(f"{name}: the MIM is shorted")
     shape, count = _mim_shape(name, params, scale)

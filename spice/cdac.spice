@@ -78,14 +78,14 @@ xcl0_1 mid plate0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xclt_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * BRIDGE
-* Cb = C_L*C0M'/(32*C0L' - C0M') with C0M' = C0L' = C0 + p and C_L = 32*C0L' + CpL,
-* so Cb = (32*(C0 + p) + CpL)/31. With p = 1.0609 fF (2% of C0 at tt) and
-* CpL = 10 fF both fixed, and C0 = 53.05, 61.35, 45.48 fF at tt, ss, ff:
-*   target        56.17, 64.74, 48.37 fF
-*   MIM + 1.1015  56.18, 64.76, 48.36 fF (MIM 55.08 fF at tt)
-* The 5.255 um x 4.945 um MIM leaves -0.006 LSB of rollover DNL at ss and
-* +0.006 LSB at ff. Its met3 plate is on top, where a parasitic is only gain.
-xcb mid top sky130_fd_pr__cap_mim_m3_1 w=5.255 l=4.945
+* Cb, everything from mid to top, is sized from the extracted array, not from
+* nominal units: Cb = C_L*C0M'/(32*C0L' - C0M'), with C_L everything on mid but
+* the bridge. The extraction gives CpL = 17.8 fF and 2.2 % across each unit at
+* tt, and 0.75 fF of wiring from mid to top beside the MIM. C0 follows the MIM
+* corner and the wiring does not, so the MIM is centred between the ss_cold
+* and ff_hot targets (make bridge), which leaves about -0.055 and +0.055 LSB of
+* rollover step there. Its met3 plate is on top, where a parasitic is only gain.
+xcb mid top sky130_fd_pr__cap_mim_m3_1 w=5.230 l=5.035
 
 * BOTTOM-PLATE SWITCHES
 xs9 vin plate9 samp sampb9 pg9 ng9 vref vss bpswitch units=16

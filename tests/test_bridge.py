@@ -158,6 +158,15 @@ def test_garbled_netlist(old, new):
         bridge.analyse(bridge.parse_cdac(TEXT.replace(old, new, 1)), FLAT_MIM)
 
 
+def test_dummy_on_vss_is_skipped_and_a_shorted_unit_is_not():
+    dummy = "X99 vss vss sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n.ends"
+    clean = bridge.analyse(bridge.parse_cdac(TEXT), FLAT_MIM)
+    with_dummy = bridge.analyse(bridge.parse_cdac(TEXT.replace(".ends", dummy, 1)), FLAT_MIM)
+    assert with_dummy == clean
+    with pytest.raises(ValueError, match="shorted"):
+        bridge.parse_cdac(TEXT.replace(".ends", dummy.replace("vss vss", "top top"), 1))
+
+
 def test_missing_netlist(tmp_path):
     with pytest.raises(FileNotFoundError):
         bridge.read_cdac(tmp_path / "cdac.spice")
