@@ -25,7 +25,7 @@ module sar_ctrl (
     // NEXT-CYCLE DECODE
     logic reset_next, drive_next, start_next, last_next;
 
-    assign reset_next = (cycle == 4'd15) || (cycle <= 4'd2);
+    assign reset_next = (cycle >= 4'd14) || (cycle <= 4'd2);
     assign drive_next = (cycle >= 4'd4) && (cycle <= 4'd13);
     assign start_next = (cycle == 4'd4);
     assign last_next  = (cycle == 4'd14);
@@ -44,9 +44,10 @@ module sar_ctrl (
             compare_enable <= drive_next;
         end
 
-    // samp is clocked on the falling edge, so it opens half a cycle after rst
-    // and closes half a cycle after drv, which keeps the input gates and the
-    // bottom-plate drivers from ever conducting together.
+    // samp is clocked on the falling edge. It closes half a cycle after rst
+    // falls and opens half a cycle after rst rises and drv falls, so the top
+    // plates are held at VCM before the plates return to the input, and the
+    // input gates and the bottom-plate drivers never conduct together.
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) samp <= 1'b1;
         else        samp <= (cycle == 4'd15) || (cycle <= 4'd3);

@@ -16,6 +16,7 @@ module sar_smoke_tb;
     integer sampled = 0;          // levels taken by the held input
     integer converted = 0;        // codes printed
     integer unknown = 0;          // edges with an unknown output bit
+    integer early_samp = 0;       // samp rising while rst is low or drv high
     bit     checking = 1'b0;
 
     sar_ctrl dut (.*);
@@ -66,9 +67,15 @@ module sar_smoke_tb;
         converted = converted + 1;
         if (converted == count) begin
             $display("unknown_outputs %0d", unknown);
+            $display("early_samp %0d", early_samp);
             $finish;
         end
     end
+
+    // PHASE ORDER
+    // The top plates must be held in reset before the input gates open.
+    always @(posedge samp) if (checking && rst_n && (rst !== 1'b1 || drv !== 1'b0))
+        early_samp = early_samp + 1;
 
     // Reduction XOR is used because $isunknown of a 35-bit concatenation gave 1
     // with every bit known in Icarus 13.

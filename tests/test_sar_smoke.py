@@ -43,7 +43,9 @@ def test_sar_smoke(tmp_path):
     output = run_bench(levels, tmp_path)
     codes = [int(line.split()[2]) for line in output.splitlines() if line.startswith("code ")]
     unknown = [int(line.split()[1]) for line in output.splitlines() if line.startswith("unknown_outputs ")]
+    early = [int(line.split()[1]) for line in output.splitlines() if line.startswith("early_samp ")]
 
     assert codes == expected
     assert codes == [transfer_code(volts) for volts in levels]
     assert unknown == [0]
+    assert early == [0]
