@@ -1,9 +1,11 @@
-Comparator resolve time, 0.9 mV after a large decision of the other sign
+Comparator resolve time from floating top plates, 0.9 mV after a large decision of the other sign
 .param vcm=0.45
 .param period=62.5n
 .param half=31.25n
 .param vsmall=0.45m
 .param vlarge=0.45
+.param scale=1
+.param clkon=1
 
 .include ../spice/comparator.spice
 .include ../spice/bias.spice
@@ -11,59 +13,125 @@ Comparator resolve time, 0.9 mV after a large decision of the other sign
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
+vcmsrc vcm_src 0 {vcm}
+rcm vcm_src vcm 200
 
 * BIAS
 xbias pbias vdda 0 bias
 
-* INPUTS
-* Each top plate is modelled as 1.8 pF fed from a 1 kohm source. Trials change at the start
-* of every cycle: large negative, +0.9 mV, large positive, -0.9 mV.
-vinp srcp 0 pwl(0 {vcm-vlarge} {period} {vcm-vlarge} {period+1n} {vcm+vsmall} {2*period} {vcm+vsmall}
-+ {2*period+1n} {vcm+vlarge} {3*period} {vcm+vlarge} {3*period+1n} {vcm-vsmall})
-vinn srcn 0 pwl(0 {vcm+vlarge} {period} {vcm+vlarge} {period+1n} {vcm-vsmall} {2*period} {vcm-vsmall}
-+ {2*period+1n} {vcm-vlarge} {3*period} {vcm-vlarge} {3*period+1n} {vcm+vsmall})
-rsrcp srcp inp 1k
-rsrcn srcn inn 1k
-ctopp inp 0 1.8p   ; top plate model
-ctopn inn 0 1.8p   ; top plate model
+* TOP PLATES
+* Each side is the array as the comparator sees it. One MIM of 29.435 um square
+* has the capacitance of the 33 MSB-side units (1750.5 fF at tt) with their 2 %
+* wire estimate across it, top has its 30 fF of wiring and about 54 fF through
+* the bridge into the LSB sub-array, and a reset like the array's sets top to
+* VCM. After the reset only the plate node is driven.
+xcp topp platep sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
+xcn topn platen sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
+cwp topp platep 35.01f
+cwn topn platen 35.01f
+ctopp topp 0 84f
+ctopn topn 0 84f
+xrtp topp rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtn topn rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RESET
+vrst rst_src 0 pwl(0 {vdd} 40n {vdd} 41n 0)
+rrst rst_src rst_in 50
+xbrst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
+
+* PLATES
+* Trials change at the start of every cycle after the reset: large negative,
+* +0.9 mV, large positive, -0.9 mV. The plates move top through the divider
+* Cs/(Cs + Cp) of the array and the comparator input, about 0.95 at tt, so the
+* plate steps are multiplied by scale. The first run measures the divider and
+* sets scale so that top sees exactly vsmall on each side.
+vplatep platep_src 0 pwl(0 {vcm} {period} {vcm} {period+1n} {vcm-vlarge}
++ {2*period} {vcm-vlarge} {2*period+1n} {vcm+scale*vsmall} {3*period} {vcm+scale*vsmall}
++ {3*period+1n} {vcm+vlarge} {4*period} {vcm+vlarge} {4*period+1n} {vcm-scale*vsmall})
+vplaten platen_src 0 pwl(0 {vcm} {period} {vcm} {period+1n} {vcm+vlarge}
++ {2*period} {vcm+vlarge} {2*period+1n} {vcm-scale*vsmall} {3*period} {vcm-scale*vsmall}
++ {3*period+1n} {vcm-vlarge} {4*period} {vcm-vlarge} {4*period+1n} {vcm+scale*vsmall})
+rplatep platep_src platep 20
+rplaten platen_src platen 20
 
 * CLOCK
 * comp_clk rises half a cycle after each trial edge, through the buffer of the logic.
-vclk clksrc 0 pulse(0 {vdd} {half-0.5n} 1n 1n {half-1n} {period})
+vclk clksrc 0 pulse(0 {clkon*vdd} {half-0.5n} 1n 1n {half-1n} {period})
 rclk clksrc clka 50
 xclkbuf clka 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND LOGIC LOAD
-xcomp inp inn clk q q_b pbias vdda 0 comparator
+xcomp topp topn clk q q_b pbias vdda 0 comparator
 xloadq q 0 0 vddd vddd qbuf sky130_fd_sc_hd__buf_2
 xloadqb q_b 0 0 vddd vddd qbbuf sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(clk) v(q) v(vdda)
+save v(clk) v(q) v(vdda) v(topp) v(topn) v(xcomp.pp) v(xcomp.pn)
+let fail = 1000
+let ratio = 0
+let quiet2 = fail
+let quiet4 = fail
 
-* A 20 ps step stops at the second clock edge with a timestep-too-small error, so the step is 50 ps.
-tran 50p 250n
+* DIVIDER
+* With the clock held low the StrongARM stays in reset and kicks nothing back.
+* The small trials are read where their clock edges will be.
+alterparam clkon = 0
+reset
+tran 50p 312.5n
+let vd = v(topp) - v(topn)
+meas tran vd2 find vd at=155.5n
+let ratio = vd2/0.9m
+destroy all
+let scale = 1/ratio
+if (ratio < 0.5) | (ratio > 1.05)
+  let scale = 1
+end
+alterparam scale = $&scale
+
+* UNDISTURBED TRIALS
+reset
+tran 50p 312.5n
+let vd = v(topp) - v(topn)
+meas tran read2 find vd at=155.5n
+meas tran read4 find vd at=280.5n
+let quiet2 = read2
+let quiet4 = read4
+destroy all
+
+* DECISIONS
+alterparam clkon = 1
+reset
+* A 20 ps step stops at a clock edge with a timestep-too-small error, so the step is 50 ps.
+tran 50p 312.5n
 let vh = v(vdda)[0]/2
+let vd = v(topp) - v(topn)
+meas tran busy2 find vd at=155.5n
+meas tran busy4 find vd at=280.5n
 
 * Levels: low after the large negative trial, then right at the end of each small one
-meas tran q0 find v(q) at=61.5n
 meas tran q1 find v(q) at=124n
 meas tran q2 find v(q) at=186.5n
 meas tran q3 find v(q) at=249n
+meas tran q4 find v(q) at=311.5n
+
+* Preamp outputs while the comparator is clocked
+meas tran pp_min min v(xcomp.pp) from=62.5n
+meas tran pn_min min v(xcomp.pn) from=62.5n
+meas tran pp_max max v(xcomp.pp) from=62.5n
+meas tran pn_max max v(xcomp.pn) from=62.5n
 
 * Delays of the two small trials, taken only when every level is right
-let fail = 1000
 let rise = fail
 let fall = fail
 let resolve = fail
-if (q0 < vh) & (q1 > vh) & (q2 > vh) & (q3 < vh)
-  meas tran tclk1 when v(clk)=$&vh rise=2
-  meas tran tclk3 when v(clk)=$&vh rise=4
-  meas tran tq1 when v(q)=$&vh rise=1 from=62.5n
-  meas tran tq3 when v(q)=$&vh fall=1 from=187.5n
-  let rise = (tq1 - tclk1)*1e9
-  let fall = (tq3 - tclk3)*1e9
+if (q1 < vh) & (q2 > vh) & (q3 > vh) & (q4 < vh)
+  meas tran tclk2 when v(clk)=$&vh rise=3
+  meas tran tclk4 when v(clk)=$&vh rise=5
+  meas tran tq2 when v(q)=$&vh rise=1 from=125n
+  meas tran tq4 when v(q)=$&vh fall=1 from=250n
+  let rise = (tq2 - tclk2)*1e9
+  let fall = (tq4 - tclk4)*1e9
   if (rise > 0) & (fall > 0)
     let resolve = max(rise, fall)
   else
@@ -71,6 +139,22 @@ if (q0 < vh) & (q1 > vh) & (q2 > vh) & (q3 < vh)
     let fall = fail
   end
 end
+
+* Trial size seen on top, and what the earlier decisions left on it
+let trial = min(abs(quiet2), abs(quiet4))*1e3
+let residue = max(abs(busy2 - quiet2), abs(busy4 - quiet4))*1e3
+if (ratio < 0.5) | (ratio > 1.05)
+  let trial = 0
+  let residue = fail
+  let resolve = fail
+end
+let pre_min = min(pp_min, pn_min)
+let pre_max = max(pp_max, pn_max)
+echo "divider_ratio = $&ratio"
+echo "top_trial_mv = $&trial"
+echo "kick_residue_mv = $&residue"
+echo "preamp_min_v = $&pre_min"
+echo "preamp_max_v = $&pre_max"
 echo "resolve_rise_ns = $&rise"
 echo "resolve_fall_ns = $&fall"
 echo "resolve_ns = $&resolve"

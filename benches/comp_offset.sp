@@ -1,6 +1,6 @@
-Comparator input-referred offset by bisection on the differential input
+Comparator input-referred offset from floating top plates, by bisection on the plate step
 .param vcm=0.45
-.param vdiff=0
+.param vplate=0
 
 .include ../spice/comparator.spice
 .include ../spice/bias.spice
@@ -8,54 +8,77 @@ Comparator input-referred offset by bisection on the differential input
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
+vcmsrc vcm_src 0 {vcm}
+rcm vcm_src vcm 200
 
 * BIAS
 xbias pbias vdda 0 bias
 
-* INPUTS
-* Top plates as 1.8 pF fed from 1 kohm, held at vcm +/- vdiff/2 from the operating point on.
-vinp srcp 0 {vcm+vdiff/2}
-vinn srcn 0 {vcm-vdiff/2}
-rsrcp srcp inp 1k
-rsrcn srcn inn 1k
-ctopp inp 0 1.8p   ; top plate model
-ctopn inn 0 1.8p   ; top plate model
+* TOP PLATES
+* As in the comp bench: one MIM with the capacitance of the 33 MSB-side units and
+* their wire estimate, top wiring and bridge load, and a reset like the array's.
+xcp topp platep sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
+xcn topn platen sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
+cwp topp platep 35.01f
+cwn topn platen 35.01f
+ctopp topp 0 84f
+ctopn topn 0 84f
+xrtp topp rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtn topn rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CLOCK
-vclk clksrc 0 pulse(0 {vdd} 5n 1n 1n 30n 62.5n)
+* RESET, PLATE STEP AND CLOCK
+* rst falls at 3 ns, the plates move by +/-vplate/2 at 5 ns and the clock rises
+* at 10 ns, so each trial is one decision from freshly reset top plates.
+vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 4n 0)
+rrst rst_src rst_in 50
+xbrst rst_in 0 0 vddd vddd rst sky130_fd_sc_hd__buf_4
+vplatep platep_src 0 pwl(0 {vcm} 5n {vcm} 6n {vcm+vplate/2})
+vplaten platen_src 0 pwl(0 {vcm} 5n {vcm} 6n {vcm-vplate/2})
+rplatep platep_src platep 20
+rplaten platen_src platen 20
+vclk clksrc 0 pulse(0 {vdd} 9.5n 1n 1n 30n 62.5n)
 rclk clksrc clka 50
 xclkbuf clka 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND LOGIC LOAD
-xcomp inp inn clk q q_b pbias vdda 0 comparator
+xcomp topp topn clk q q_b pbias vdda 0 comparator
 xloadq q 0 0 vddd vddd qbuf sky130_fd_sc_hd__buf_2
 xloadqb q_b 0 0 vddd vddd qbbuf sky130_fd_sc_hd__buf_2
 
-* The offset is the input difference v(inp) - v(inn) at which q changes. Each trial is a fresh
-* operating point and one decision, read 20 ns after the clock edge. Ten halvings of +/-40 mV
-* give 0.08 mV. A trip point outside that range prints 1000.
+* The offset is the top difference v(topp) - v(topn) at which q changes, read on
+* top just before the clock edge in the two runs that bracket it. Ten halvings of
+* +/-48 mV on the plates give about 0.08 mV on top. A trip point outside that
+* range prints 1000.
 .control
 set num_threads=1
-save v(q) v(vdda)
-let lo = -40e-3
-let hi = 40e-3
+save v(q) v(vdda) v(topp) v(topn)
+let lo = -48e-3
+let hi = 48e-3
 let fail = 0
+let toplo = 0
+let tophi = 0
 
-alterparam vdiff = $&lo
+alterparam vplate = $&lo
 reset
-tran 50p 27n
+tran 50p 31n
 let vh = v(vdda)[0]/2
-meas tran qlo find v(q) at=26.5n
+let vd = v(topp) - v(topn)
+meas tran qlo find v(q) at=30.5n
+meas tran vdread find vd at=9.5n
+let toplo = vdread
 if qlo > vh
   let fail = 1
 end
 destroy all
 
-alterparam vdiff = $&hi
+alterparam vplate = $&hi
 reset
-tran 50p 27n
+tran 50p 31n
 let vh = v(vdda)[0]/2
-meas tran qhi find v(q) at=26.5n
+let vd = v(topp) - v(topn)
+meas tran qhi find v(q) at=30.5n
+meas tran vdread find vd at=9.5n
+let tophi = vdread
 if qhi < vh
   let fail = 1
 end
@@ -64,24 +87,30 @@ destroy all
 let step = 0
 while (step < 10) & (fail = 0)
   let mid = (lo + hi)/2
-  alterparam vdiff = $&mid
+  alterparam vplate = $&mid
   reset
-  tran 50p 27n
+  tran 50p 31n
   let vh = v(vdda)[0]/2
-  meas tran qmid find v(q) at=26.5n
+  let vd = v(topp) - v(topn)
+  meas tran qmid find v(q) at=30.5n
+  meas tran vdread find vd at=9.5n
   if qmid > vh
     let hi = mid
+    let tophi = vdread
   else
     let lo = mid
+    let toplo = vdread
   end
   destroy all
   let step = step + 1
 end
 
-let offset = (lo + hi)/2*1e3
+let offset = (toplo + tophi)/2*1e3
+let ratio = (tophi - toplo)/(hi - lo)
 if fail = 1
   let offset = 1000
 end
+echo "divider_ratio = $&ratio"
 echo "offset_mv = $&offset"
 .endc
 .end
