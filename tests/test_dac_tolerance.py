@@ -72,6 +72,7 @@ def test_ideal_array_reads_no_rollover_dnl(tmp_path):
     (tmp_path / "spice" / "cdac.spice").write_text(ideal_array(cdac))
     shutil.copy(ROOT / "spice" / "bpswitch.spice", tmp_path / "spice")
     shutil.copy(ROOT / "benches" / "dac.sp", tmp_path / "benches")
+    shutil.copy(ROOT / "benches" / "dac_codes.inc", tmp_path / "benches")
 
     bench = tmp_path / "benches"
     (bench / "cells.spice").write_text(kit_buffers())
