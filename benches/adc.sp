@@ -1,5 +1,6 @@
 Embis whole converter, eight DC levels at 1 MS/s
 .include ../spice/embis_adc.spice
+.option num_threads=1
 .param vcm=0.45
 .param lsb={1.8/1024}
 .param tclk=62.5n
@@ -87,10 +88,31 @@ bdiff vdiff 0 v=v(vinp)-v(vinn)
 bcode code 0 v=512*v(do9)+256*v(do8)+128*v(do7)+64*v(do6)+32*v(do5)
 + +16*v(do4)+8*v(do3)+4*v(do2)+2*v(do1)+v(do0)
 
+* GATE WINDOWS
+* High from 5 ns after samp falls until drv rises, after the edge's own coupling
+* into the input has passed. Input current inside it is conduction of an input
+* gate that should be off.
+vwindow window 0 pulse(0 1 {tsamp0+tclk/2+5n} 0.1n 0.1n {tclk/2-5.2n} {tconv})
+rwindow window 0 1k
+bgatep gatep 0 v=v(window)*abs(v(inp_s)-v(vinp))
+bgaten gaten 0 v=v(window)*abs(v(inn_s)-v(vinn))
+
+* DIP WINDOWS
+* From just before samp falls until the drivers take the plates, where only the
+* floating network of top and the MSB plates moves.
+vdipwin dipwin 0 pulse(0 1 {tsamp0+tclk/2-2n} 0.1n 0.1n {tclk/2+2.3n} {tconv})
+rdipwin dipwin 0 1k
+bdipp dipp 0 v=v(dipwin) > 0.5 ? min(min(min(min(min(v(xadc.xdacp.plate9), v(xadc.xdacp.plate8)), v(xadc.xdacp.plate7)), v(xadc.xdacp.plate6)), v(xadc.xdacp.plate5)), v(xadc.xdacp.platex)) : 1
+bdipn dipn 0 v=v(dipwin) > 0.5 ? min(min(min(min(min(v(xadc.xdacn.plate9), v(xadc.xdacn.plate8)), v(xadc.xdacn.plate7)), v(xadc.xdacn.plate6)), v(xadc.xdacn.plate5)), v(xadc.xdacn.platex)) : 1
+bdiptop diptop 0 v=v(dipwin) > 0.5 ? min(v(xadc.topp), v(xadc.topn)) : 1
+
 * A 2 ns step limit lets the solver coast through the settled half cycles; the
 * edges still get their own small steps.
 .tran 2n {tsamp0+7*tconv+800n}
 .save v(vdiff) v(code) v(valid) v(rst) i(vdda_src) i(vref_src) i(vcm_src)
+.save v(xadc.topp) v(xadc.topn) v(gatep) v(gaten) v(dipp) v(dipn) v(diptop)
+.save v(xadc.xdacp.plate9) v(xadc.xdacp.plate8) v(xadc.xdacp.plate7) v(xadc.xdacp.plate6) v(xadc.xdacp.plate5) v(xadc.xdacp.platex)
+.save v(xadc.xdacn.plate9) v(xadc.xdacn.plate8) v(xadc.xdacn.plate7) v(xadc.xdacn.plate6) v(xadc.xdacn.plate5) v(xadc.xdacn.platex)
 
 * MEASUREMENTS
 * Each level is read across the converter's own input pins at the instant rst falls
@@ -116,4 +138,37 @@ bcode code 0 v=512*v(do9)+256*v(do8)+128*v(do7)+64*v(do6)+32*v(do5)
 .meas tran pvref avg i(vref_src) from={tsamp0+tconv-4*tclk} to={tsamp0+8*tconv-4*tclk}
 .meas tran pvcm avg i(vcm_src) from={tsamp0+tconv-4*tclk} to={tsamp0+8*tconv-4*tclk}
 .meas tran power_mw param='-1e3*(vdd*pvdda+vref*pvref+vcm*pvcm)'
+
+* TOP PLATES AND MSB PLATES
+* Extremes over whole conversions, from the first sampling instant to the end
+.meas tran topp_min min v(xadc.topp) from={tsamp0}
+.meas tran topp_max max v(xadc.topp) from={tsamp0}
+.meas tran topn_min min v(xadc.topn) from={tsamp0}
+.meas tran topn_max max v(xadc.topn) from={tsamp0}
+.meas tran top_min_v param='min(topp_min, topn_min)'
+.meas tran top_max_v param='max(topp_max, topn_max)'
+.meas tran platep9_min min v(xadc.xdacp.plate9) from={tsamp0}
+.meas tran platep8_min min v(xadc.xdacp.plate8) from={tsamp0}
+.meas tran platep7_min min v(xadc.xdacp.plate7) from={tsamp0}
+.meas tran platep6_min min v(xadc.xdacp.plate6) from={tsamp0}
+.meas tran platep5_min min v(xadc.xdacp.plate5) from={tsamp0}
+.meas tran platepx_min min v(xadc.xdacp.platex) from={tsamp0}
+.meas tran platen9_min min v(xadc.xdacn.plate9) from={tsamp0}
+.meas tran platen8_min min v(xadc.xdacn.plate8) from={tsamp0}
+.meas tran platen7_min min v(xadc.xdacn.plate7) from={tsamp0}
+.meas tran platen6_min min v(xadc.xdacn.plate6) from={tsamp0}
+.meas tran platen5_min min v(xadc.xdacn.plate5) from={tsamp0}
+.meas tran platenx_min min v(xadc.xdacn.platex) from={tsamp0}
+.meas tran platep_min_v param='min(min(min(min(min(platep9_min, platep8_min), platep7_min), platep6_min), platep5_min), platepx_min)'
+.meas tran platen_min_v param='min(min(min(min(min(platen9_min, platen8_min), platen7_min), platen6_min), platen5_min), platenx_min)'
+.meas tran plate_min_v param='min(platep_min_v, platen_min_v)'
+.meas tran dipp_min min v(dipp) from={tsamp0}
+.meas tran dipn_min min v(dipn) from={tsamp0}
+.meas tran plate_dip_v param='min(dipp_min, dipn_min)'
+.meas tran top_dip_v min v(diptop) from={tsamp0}
+
+* Charge through each 1 kohm input resistor inside the gate windows, fC
+.meas tran gatep_vs integ v(gatep) from={tsamp0}
+.meas tran gaten_vs integ v(gaten) from={tsamp0}
+.meas tran gate_charge_fc param='1e12*max(gatep_vs, gaten_vs)'
 .end
