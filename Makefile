@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-.PHONY: all rtl sim pytest test clean
+.PHONY: all rtl sim pytest test crossings clean
 
 all: rtl
 
@@ -24,6 +24,12 @@ pytest: rtl
 
 test: pytest
 	$(SIGNOFF) run signoff/embis.toml
+
+# CROSSINGS
+# Outside CI: the shortest bench of each block at four corners that cross the
+# extremes, at most three runs at a time
+crossings: rtl
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

@@ -89,7 +89,9 @@ make sim     # one conversion run at the typical corner (adc bench)
 make test    # pytest, then signoff run signoff/embis.toml
 ```
 
-`make test` is the command that CI runs (.ci/run). One bench at one corner is
+`make test` is the command that CI runs (.ci/run). `make crossings` runs the
+shortest bench of each block at four extra corners outside CI
+(doc/crossings.md). One bench at one corner is
 run with `signoff sim signoff/embis.toml BENCH --corner tt`.
 
 Python 3 with numpy, scipy and pytest, ngspice 45 with its Icarus bridge
