@@ -113,6 +113,54 @@ with it confirms it. No requirement was eased.
      - ``tests/test_linearity.py`` and the SAR smoke run. The transistor
        conversion at 0 V and +/-0.88 mV against the SAR reference model
        belongs to the SAR logic bench, which is not written yet.
+   * - R10
+     - Every StrongARM reset pulls the low preamp output to -1.0 V and lifts
+       the other to 1.24 V, and the top difference moves by about 0.08 mV
+       before it returns (adc run, tt). The comparator benches fed the inputs
+       from 1 kohm into 1.8 pF, which soaks up kickback that the floating top
+       plates keep.
+     - major
+     - The ``comp`` and ``comp_offset`` benches reach each input only through
+       a MIM of the 33 MSB-side units from a driven plate node, with top reset
+       to VCM by a reset like the array's and then floating. A first run
+       measures the divider (0.908 at tt) and scales the plate step so top
+       sees 0.9 mV. Resolve time moved by under 0.003 ns (0.579 ns at tt,
+       0.809 ns at ss_cold), the top difference left at the next decision is
+       under 0.0012 mV at every corner and crossing, and the offset sigma is
+       3.19 mV at ss_cold over 40 samples (schematic), so the comparator was
+       not changed.
+     - ``comp`` bench (row comp_resolve, with preamp_min_v, preamp_max_v and
+       kick_residue_mv printed) and ``comp_offset`` bench (row comp_offset).
+   * - R11
+     - samp rose on the cycle-15 falling edge but rst only on the next rising
+       edge, so the floating top plates followed the plates back to the
+       input, to -0.27 V and +1.20 V at tt.
+     - minor
+     - rst rises with drv falling on the cycle-15 rising edge, before samp
+       rises. The highest top voltage is now 0.952 V at tt. The lowest
+       comes from the bit-8 trial after a full-scale input (-0.316 V at tt,
+       -0.368 V at ss_cold), through driver skew, and is still open.
+     - SAR smoke test (samp rising with rst low or drv high). ``adc`` bench
+       rows top_low (-0.3 V) and top_high (1.9 V) at every corner.
+   * - R12
+     - When samp falls, the floating network of top and the MSB plates dips
+       below ground, and the input gate could conduct again.
+     - minor
+     - No change. The plate dip up to the first trial is -0.212 V at tt,
+       -0.243 V at ff_hot and -0.170 V at ff, 85 C, 1.62 V, while top stays
+       at 0.19 V or more, so nothing on top conducts and the held charge is
+       kept. The input NMOS conducts only in weak inversion, which changes
+       plate charge alone.
+     - ``adc`` bench figures plate_dip_v, top_dip_v and gate_charge_fc at
+       every corner and crossing (doc/notes/samp-fall-plate-swing.md).
+   * - R13
+     - The dac deck spelt out its 64 codes as 325 lines of expanded PWL.
+     - minor
+     - benches/dac_codes.py holds the code table and writes
+       benches/dac_codes.inc. The figures are unchanged (0.0042 LSB at tt
+       before and after).
+     - ``tests/test_dac_codes.py`` (committed output equals the generator's,
+       deck reads the same codes). ``dac`` bench at every corner.
 
 The reviewers found sound: the LSB of 1.758 mV, the 16-cycle schedule with no
 overlap of rst, samp and drv, the SR latch holding through the StrongARM
