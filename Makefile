@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-.PHONY: all rtl layout bridge sim pytest test crossings clean
+.PHONY: all rtl layout picture bridge sim pytest test crossings clean
 
 all: rtl layout
 
@@ -18,6 +18,10 @@ layout: build/cdac.gds
 
 build/cdac.gds: layout/cdac.py spice/cdac.spice
 	$(PYTHON) layout/cdac.py build/cdac.gds
+
+# Picture of the drawn cell for the documents
+picture: layout
+	$(PYTHON) layout/picture.py build/cdac.gds doc/cdac_layout.png
 
 # BRIDGE CENTRING
 # The bridge bench at ss_cold and ff_hot on the extracted array, then the MIM

@@ -102,8 +102,8 @@ bgaten gaten 0 v=v(window)*abs(v(inn_s)-v(vinn))
 * floating network of top and the MSB plates moves.
 vdipwin dipwin 0 pulse(0 1 {tsamp0+tclk/2-2n} 0.1n 0.1n {tclk/2+2.3n} {tconv})
 rdipwin dipwin 0 1k
-bdipp dipp 0 v=v(dipwin) > 0.5 ? min(min(min(min(min(v(xadc.xdacp.plate9), v(xadc.xdacp.plate8)), v(xadc.xdacp.plate7)), v(xadc.xdacp.plate6)), v(xadc.xdacp.plate5)), v(xadc.xdacp.platex)) : 1
-bdipn dipn 0 v=v(dipwin) > 0.5 ? min(min(min(min(min(v(xadc.xdacn.plate9), v(xadc.xdacn.plate8)), v(xadc.xdacn.plate7)), v(xadc.xdacn.plate6)), v(xadc.xdacn.plate5)), v(xadc.xdacn.platex)) : 1
+bdipp dipp 0 v=v(dipwin) > 0.5 ? min(min(min(min(min(v(xadc.xdacp.xarray.plate9), v(xadc.xdacp.xarray.plate8)), v(xadc.xdacp.xarray.plate7)), v(xadc.xdacp.xarray.plate6)), v(xadc.xdacp.xarray.plate5)), v(xadc.xdacp.xarray.platex)) : 1
+bdipn dipn 0 v=v(dipwin) > 0.5 ? min(min(min(min(min(v(xadc.xdacn.xarray.plate9), v(xadc.xdacn.xarray.plate8)), v(xadc.xdacn.xarray.plate7)), v(xadc.xdacn.xarray.plate6)), v(xadc.xdacn.xarray.plate5)), v(xadc.xdacn.xarray.platex)) : 1
 bdiptop diptop 0 v=v(dipwin) > 0.5 ? min(v(xadc.topp), v(xadc.topn)) : 1
 
 * A 2 ns step limit lets the solver coast through the settled half cycles; the
@@ -111,8 +111,8 @@ bdiptop diptop 0 v=v(dipwin) > 0.5 ? min(v(xadc.topp), v(xadc.topn)) : 1
 .tran 2n {tsamp0+7*tconv+800n}
 .save v(vdiff) v(code) v(valid) v(rst) i(vdda_src) i(vref_src) i(vcm_src)
 .save v(xadc.topp) v(xadc.topn) v(gatep) v(gaten) v(dipp) v(dipn) v(diptop)
-.save v(xadc.xdacp.plate9) v(xadc.xdacp.plate8) v(xadc.xdacp.plate7) v(xadc.xdacp.plate6) v(xadc.xdacp.plate5) v(xadc.xdacp.platex)
-.save v(xadc.xdacn.plate9) v(xadc.xdacn.plate8) v(xadc.xdacn.plate7) v(xadc.xdacn.plate6) v(xadc.xdacn.plate5) v(xadc.xdacn.platex)
+.save v(xadc.xdacp.xarray.plate9) v(xadc.xdacp.xarray.plate8) v(xadc.xdacp.xarray.plate7) v(xadc.xdacp.xarray.plate6) v(xadc.xdacp.xarray.plate5) v(xadc.xdacp.xarray.platex)
+.save v(xadc.xdacn.xarray.plate9) v(xadc.xdacn.xarray.plate8) v(xadc.xdacn.xarray.plate7) v(xadc.xdacn.xarray.plate6) v(xadc.xdacn.xarray.plate5) v(xadc.xdacn.xarray.platex)
 
 * MEASUREMENTS
 * Each level is read across the converter's own input pins at the instant rst falls
@@ -147,18 +147,18 @@ bdiptop diptop 0 v=v(dipwin) > 0.5 ? min(v(xadc.topp), v(xadc.topn)) : 1
 .meas tran topn_max max v(xadc.topn) from={tsamp0}
 .meas tran top_min_v param='min(topp_min, topn_min)'
 .meas tran top_max_v param='max(topp_max, topn_max)'
-.meas tran platep9_min min v(xadc.xdacp.plate9) from={tsamp0}
-.meas tran platep8_min min v(xadc.xdacp.plate8) from={tsamp0}
-.meas tran platep7_min min v(xadc.xdacp.plate7) from={tsamp0}
-.meas tran platep6_min min v(xadc.xdacp.plate6) from={tsamp0}
-.meas tran platep5_min min v(xadc.xdacp.plate5) from={tsamp0}
-.meas tran platepx_min min v(xadc.xdacp.platex) from={tsamp0}
-.meas tran platen9_min min v(xadc.xdacn.plate9) from={tsamp0}
-.meas tran platen8_min min v(xadc.xdacn.plate8) from={tsamp0}
-.meas tran platen7_min min v(xadc.xdacn.plate7) from={tsamp0}
-.meas tran platen6_min min v(xadc.xdacn.plate6) from={tsamp0}
-.meas tran platen5_min min v(xadc.xdacn.plate5) from={tsamp0}
-.meas tran platenx_min min v(xadc.xdacn.platex) from={tsamp0}
+.meas tran platep9_min min v(xadc.xdacp.xarray.plate9) from={tsamp0}
+.meas tran platep8_min min v(xadc.xdacp.xarray.plate8) from={tsamp0}
+.meas tran platep7_min min v(xadc.xdacp.xarray.plate7) from={tsamp0}
+.meas tran platep6_min min v(xadc.xdacp.xarray.plate6) from={tsamp0}
+.meas tran platep5_min min v(xadc.xdacp.xarray.plate5) from={tsamp0}
+.meas tran platepx_min min v(xadc.xdacp.xarray.platex) from={tsamp0}
+.meas tran platen9_min min v(xadc.xdacn.xarray.plate9) from={tsamp0}
+.meas tran platen8_min min v(xadc.xdacn.xarray.plate8) from={tsamp0}
+.meas tran platen7_min min v(xadc.xdacn.xarray.plate7) from={tsamp0}
+.meas tran platen6_min min v(xadc.xdacn.xarray.plate6) from={tsamp0}
+.meas tran platen5_min min v(xadc.xdacn.xarray.plate5) from={tsamp0}
+.meas tran platenx_min min v(xadc.xdacn.xarray.platex) from={tsamp0}
 .meas tran platep_min_v param='min(min(min(min(min(platep9_min, platep8_min), platep7_min), platep6_min), platep5_min), platepx_min)'
 .meas tran platen_min_v param='min(min(min(min(min(platen9_min, platen8_min), platen7_min), platen6_min), platen5_min), platenx_min)'
 .meas tran plate_min_v param='min(platep_min_v, platen_min_v)'

@@ -76,9 +76,9 @@ with it confirms it. No requirement was eased.
        those nets away from top, and a model that takes each bit's weight
        from AC runs of the netlist.
      - ``bridge`` bench at every corner (row bridge_top_lsb_coupling,
-       0.08 fF from top to each LSB-side plate net). It reads the schematic,
-       which has no such coupling, until the layout is extracted. The model
-       is not written yet.
+       0.08 fF from top to each LSB-side plate net) on the extracted array,
+       which reads 0 fF because the LSB plate nets stay 15 um or more from
+       every top conductor. The model is not written yet.
    * - R6
      - The mismatch budget assumed two averaging arrays, but the DAC bench
        was not said to be differential. Judged per array the 38-of-40 row
@@ -142,9 +142,10 @@ with it confirms it. No requirement was eased.
        input, to -0.27 V and +1.20 V at tt.
      - minor
      - rst rises with drv falling on the cycle-15 rising edge, before samp
-       rises. The highest top voltage is now 0.952 V at tt. The lowest
-       comes from the bit-8 trial after a full-scale input (-0.316 V at tt,
-       -0.368 V at ss_cold), through driver skew, and is still open.
+       rises. The lowest top voltage then came from the bit-8 trial after a
+       full-scale input (-0.368 V at ss_cold), through driver skew, which a
+       slower pull-down gate in the decoder removed. On the extracted array
+       top stays within -0.179 V and 1.044 V at every corner.
      - SAR smoke test (samp rising with rst low or drv high). ``adc`` bench
        rows top_low (-0.3 V) and top_high (1.9 V) at every corner.
    * - R12
@@ -166,6 +167,50 @@ with it confirms it. No requirement was eased.
        before and after).
      - ``tests/test_dac_codes.py`` (committed output equals the generator's,
        deck reads the same codes). ``dac`` bench at every corner.
+   * - R14
+     - Coupling from top to the MSB plate strips was not budgeted. A top line
+       crossing a bare plate strip adds about 0.15 fF (0.09 LSB) a crossing,
+       and straight strips cross about as many lines whatever their group's
+       size, so the added weight is not in proportion to the units and no
+       bridge can remove it.
+     - serious
+     - Plate strips run on met2 under the units, where each unit's own met3
+       plate shields them, and leave the block downwards to buses under the
+       ring, so no top strip crosses them. The first drawn array still showed
+       a coupling out of proportion (plate9 and plate4 at 1.08 fF a unit
+       against 1.16 fF for the rest, -0.8 LSB at midscale), because the met4
+       strips stopped halfway across the outer columns. Every strip now runs
+       across every unit, and the largest group excess is 0.049 fF
+       (doc/bridge.md).
+     - ``bridge`` bench row bridge_msb_excess (0.05 fF) on the extracted
+       array. ``dac`` bench at every corner in signoff/cdac.toml.
+   * - R15
+     - A model that takes its bit weights from AC runs of the same netlist
+       equals the transient by linearity, so the agreement row could not
+       fail and the charge equations would never be tested.
+     - serious
+     - The model is to compute every weight from the charge equations with
+       the extracted capacitors and the corner's MIM value. It is not built
+       yet.
+     - Not covered yet. signoff/pending lists the model and its rows.
+   * - R16
+     - The kit's KLayout device generators import gdsfactory and kfactory,
+       which the kit's Python lacks, so a layout script built on them stops
+       inside make.
+     - major
+     - layout/cdac.py draws every device, contact, tap and MIM with its own
+       small functions on klayout.db alone.
+     - DRC (KLayout and Magic) and LVS (netgen) of signoff/cdac.toml in CI,
+       on the GDS that ``make layout`` draws in a clean clone.
+   * - R17
+     - Once cdac has its layout key every bench simulates the extraction, so
+       a slip planted in spice/bpswitch.spice reaches no simulated figure.
+     - minor
+     - The DAC slips are planted in the bridge size that the layout script
+       reads (fault_circuit_dac) and in the layout script itself
+       (fault_layout), each rebuilding the GDS.
+     - The two [[fault]] entries of signoff/embis.toml, caught by the
+       bridge_step_typical row.
 
 The reviewers found sound: the LSB of 1.758 mV, the 16-cycle schedule with no
 overlap of rst, samp and drv, the SR latch holding through the StrongARM

@@ -21,10 +21,14 @@ xap1 pg d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xap2 pg drv vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ng = nor(d, drvb)
+* The pull-down NMOS has ten times the drive of the LVT pull-up, so on a
+* rejected trial one plate fell before the other rose and top went 0.34 V below
+* ground at ss_cold. A weak 1 um stack makes ng rise slowly, so the pull-down
+* turns on no faster than the pull-up.
 xnn1 ng d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnn2 ng drvb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnp1 n1 d vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnp2 ng drvb n1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xnp1 n1 d vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnp2 ng drvb n1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends bpdecode
 
 * An LSB group sits at vss while drv is low, which is where the LSB sub-array

@@ -123,7 +123,7 @@ def test_schematic_parses():
     array = bridge.read_cdac(ROOT / "spice" / "cdac.spice")
     assert len(array.units("top", "plate9")) == 16
     assert len(array.units("mid", "vss")) == 1
-    assert array.units("mid", "top") == [(5.255, 4.945)]
+    assert array.units("mid", "top") == [(5.23, 5.035)]
 
 
 @pytest.mark.parametrize("word, value", [

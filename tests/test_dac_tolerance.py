@@ -17,9 +17,6 @@ MODELS = PDK / "libs.tech" / "combined"
 CELLS = PDK / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 UNIT_F = 2e-15 * 5.15 * 5.15  # cap_mim_m3_1 of 5 um x 5 um at tt
-PARALLEL_F = 1.0609e-15
-CPL_F = 10e-15
-BRIDGE_PARALLEL_F = 1.1015e-15
 LIMIT_LSB = 0.01
 
 HEADER = """\
@@ -41,8 +38,10 @@ HEADER = """\
 
 
 def ideal_array(text):
-    """Swap every MIM of cdac for a plain capacitor, the bridge sized exactly."""
-    bridge = (32 * (UNIT_F + PARALLEL_F) + CPL_F) / 31 - BRIDGE_PARALLEL_F
+    """Swap every MIM of cdac for a plain capacitor, the bridge sized exactly.
+
+    The schematic carries no wiring, so the exact bridge is 32/31 of a unit."""
+    bridge = 32 * UNIT_F / 31
     lines = []
     for line in text.splitlines():
         fields = line.split()
@@ -70,7 +69,8 @@ def test_ideal_array_reads_no_rollover_dnl(tmp_path):
     cdac = (ROOT / "spice" / "cdac.spice").read_text()
     assert cdac.count("sky130_fd_pr__cap_mim_m3_1") == 65
     (tmp_path / "spice" / "cdac.spice").write_text(ideal_array(cdac))
-    shutil.copy(ROOT / "spice" / "bpswitch.spice", tmp_path / "spice")
+    for name in ("bpswitch.spice", "bpdecode.spice", "dac_side.spice"):
+        shutil.copy(ROOT / "spice" / name, tmp_path / "spice")
     shutil.copy(ROOT / "benches" / "dac.sp", tmp_path / "benches")
     shutil.copy(ROOT / "benches" / "dac_codes.inc", tmp_path / "benches")
 

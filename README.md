@@ -11,9 +11,12 @@ code = floor(vdiff/LSB + 511.5).
 What sets Embis apart is its bridge capacitor. It is sized as the total
 capacitance from the LSB-side node (mid) to the top plate from the
 split-array charge equations with the LSB-side parasitic CpL and the
-parasitic across each unit (chi), rather than from nominal units. In this
-first cut those parasitics are the schematic's wire-load estimates
-(CpL = 10 fF, 2 % across each unit). The drawn and extracted array comes later.
+parasitic across each unit (chi), rather than from nominal units. Those
+parasitics are read from the extracted layout of the array (CpL = 17.8 fF and
+2.2 % across each unit at tt), and the bridge MIM is centred between the
+targets of the slow-cold and fast-hot corners (doc/bridge.md).
+
+![Drawn DAC side](doc/cdac_layout.png)
 
 ```
  vinp --[cdac P: x 16 8 4 2 1 | Cb | 16 8 4 2 1 t]--topp--+
@@ -59,8 +62,11 @@ yet, and the run's verdict is SIGNOFF OPEN.
 
 | file | content |
 |---|---|
-| spice/cdac.spice | one DAC side: 32 MSB-side units with the input-only unit, 32 LSB-side units with the termination, the bridge, resets and bottom-plate switches |
-| spice/bpswitch.spice | input transmission gate and split-gate plate driver (bpswitch), driver alone for the LSB groups (bpdriver) |
+| spice/cdac.spice | the drawn DAC side: 32 MSB-side units with the input-only unit, 32 LSB-side units with the termination, the bridge, resets and bottom-plate switches |
+| spice/bpswitch.spice | input transmission gate and plate driver of an MSB group (bpswitch), driver alone for the LSB groups (bpdriver) |
+| spice/bpdecode.spice | break-before-make gate decoders of the plate drivers, one a group, kept schematic |
+| spice/dac_side.spice | one DAC side as the converter uses it: cdac and its decoders |
+| layout/cdac.py | klayout.db script that draws cdac (`make layout`); layout/picture.py draws doc/cdac_layout.png |
 | spice/preamp.spice | PMOS LVT pair with res_high_po loads, tail mirrored from the bias |
 | spice/strongarm.spice | StrongARM latch, reset while its clock is low |
 | spice/sr_latch.spice | SR latch holding the decision through the StrongARM reset |
@@ -85,8 +91,10 @@ signoff/pending, which CI prints.
 From a fresh clone:
 
 ```
+make layout  # draws build/cdac.gds
 make sim     # one conversion run at the typical corner (adc bench)
-make test    # pytest, then signoff run signoff/embis.toml
+make test    # pytest, then signoff run on signoff/cdac.toml and signoff/embis.toml
+make bridge  # bridge bench at ss_cold and ff_hot, and the centred bridge MIM
 ```
 
 `make test` is the command that CI runs (.ci/run). `make crossings` runs the
@@ -94,5 +102,6 @@ shortest bench of each block at four extra corners outside CI
 (doc/crossings.md). One bench at one corner is
 run with `signoff sim signoff/embis.toml BENCH --corner tt`.
 
-Python 3 with numpy, scipy and pytest, ngspice 45 with its Icarus bridge
-(ivlng), Icarus Verilog and the SKY130 PDK under $PDK_ROOT are needed.
+Python 3 with numpy, scipy, pytest and klayout, ngspice 45 with its Icarus
+bridge (ivlng), Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under
+$PDK_ROOT are needed.

@@ -19,6 +19,12 @@ alone passes 0.01 nA at tt and 1 nA at ff_hot at -0.3 V. The excursions last
 about a nanosecond, so the charge they take is far below one LSB (3.2 fC on
 one side), and every code of the run is the ideal one.
 
-Fix: not made here. The skew belongs to the drivers in spice/bpswitch.spice,
-which are being redrawn with the array, and the row stays listed in
-signoff/pending with its figures until the driver timing is revisited.
+Fix: the decoders now sit outside the drawn array (spice/bpdecode.spice), and
+the PMOS stack that raises the pull-down gate is 0.42 um wide and 1 um long
+instead of 0.84 um by 0.5 um. The pull-down then turns on no faster than the
+pull-up, so top no longer follows the falling plate. On the extracted array
+the lowest top voltage is -0.103 V at tt, -0.179 V at ss_cold and -0.097 V at
+ff_hot, against -0.29 V, -0.34 V and -0.26 V with the old stack, and the DAC
+step error at the comp_clk edge is 0.0011 LSB at ss_cold (adc and step benches
+by `signoff sim signoff/embis.toml adc step`, extracted array, commit of this
+note).
