@@ -16,6 +16,10 @@ NWELL, DIFF, TAP, POLY, LICON, LI = (64, 20), (65, 20), (65, 44), (66, 20), (66,
 MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
 VIA3, MET4, CAPM, NSDM, PSDM, LVTN, NPC = (70, 44), (71, 20), (89, 44), (93, 44), (94, 20), (125, 44), (95, 20)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+# cut, its side, and the half sizes of the pads below and above it
+VIAS = {1: (VIA1, 0.15, (MET1, 0.16, 0.13), (MET2, 0.16, 0.13)),
+        2: (VIA2, 0.2, (MET2, 0.185, 0.14), (MET3, 0.165, 0.165)),
+        3: (VIA3, 0.2, (MET3, 0.19, 0.19), (MET4, 0.165, 0.165))}
 
 # ARRAY GEOMETRY
 UNIT = 5.0        # capm side of a unit
@@ -71,20 +75,12 @@ class Cell:
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
 
     # VIAS
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-        self.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-        self.box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.2)
-        self.box(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-        self.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.2)
-        self.box(MET3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    def via(self, level, x, y):
+        """A via cut of the given level with its landing pads above and below."""
+        cut, side, (below, below_x, below_y), (above, above_x, above_y) = VIAS[level]
+        self.square(cut, x, y, side)
+        self.box(below, x - below_x, y - below_y, x + below_x, y + below_y)
+        self.box(above, x - above_x, y - above_y, x + above_x, y + above_y)
 
     def via3_cut(self, x, y):
         self.square(VIA3, x, y, 0.2)
@@ -186,7 +182,7 @@ def draw_block(cell, block_x, group_map, nets, plate_net, spine_x, spine_bottom)
             cell.box(MET3, ux - 0.14, uy - 0.14, ux + UNIT + 0.14, uy + UNIT + 0.14)
             strip_x = ux + offset
             cell.box(MET3, strip_x - 0.25, uy - 0.6, strip_x + 0.25, uy)
-            cell.via2(strip_x, uy - 0.4)
+            cell.via(2, strip_x, uy - 0.4)
             strips.setdefault(group, set()).add((strip_x, uy - 0.4))
             for dx in (-0.2, 0.2):
                 for dy in (-0.2, 0.2):
@@ -236,7 +232,7 @@ def draw_msb_slice(cell, x, units, plate_x, names):
     pd = cell.mos(x + 1.82, 0.0, width, 0.15, True, NMOS_TOP)
     tgp = cell.mos(x, PMOS_TOP, width, 0.35, False, PMOS_BOTTOM)
     pu = cell.mos(x + 1.3, PMOS_TOP, snap(units * 0.5), 0.35, False, PMOS_BOTTOM)
-    cell.via1(tgn[1], RAIL["samp"])
+    cell.via(1, tgn[1], RAIL["samp"])
     cell.label(MET1, names["ng"], pd[1], pd[3])
     cell.label(MET1, names["sampb"], tgp[1], tgp[3])
     cell.label(MET1, names["pg"], pu[1], pu[3])
@@ -258,10 +254,10 @@ def plate_stubs(cell, nmos_drains, pmos_drains, plate_x):
     for rail, drains in (("nplate", nmos_drains), ("pplate", pmos_drains)):
         y = RAIL[rail]
         for drain in drains:
-            cell.via1(drain, y)
+            cell.via(1, drain, y)
         xs = drains + [plate_x]
         cell.box(MET2, min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
-        cell.via2(plate_x, y)
+        cell.via(2, plate_x, y)
     cell.box(MET3, plate_x - 0.25, RAIL["nplate"] - 0.25, plate_x + 0.25, BUS_Y[0])
 
 
@@ -270,10 +266,10 @@ def draw_top_reset(cell, spine_x):
     origin = spine_x - (0.31 + 0.15 + 0.31 - 0.145)
     source, gate, drain, pad_y = cell.mos(origin, 0.0, 1.0, 0.15, True, NMOS_TOP)
     cell.box(MET1, gate - 0.16, RAIL["rst"] - 0.145, gate + 0.16, pad_y)
-    cell.via1(gate, RAIL["rst"])
-    cell.via1(drain, 1.5)
-    cell.via2(drain, 1.5)
-    cell.via3(drain, 1.5)
+    cell.via(1, gate, RAIL["rst"])
+    cell.via(1, drain, 1.5)
+    cell.via(2, drain, 1.5)
+    cell.via(3, drain, 1.5)
     cell.box(MET3, drain - 0.25, 1.25, drain + 0.25, 1.75)
     return source
 
@@ -285,9 +281,9 @@ def draw_mid_reset(cell, spine_x, frame_x, edge):
     x = spine_x + 1.0
     source, gate, drain, pad_y = cell.mos(x, edge, 0.42, 0.15, True, edge + 3.2)
     cell.box(NSDM, x - 0.125, edge - 0.125, x + 0.895, edge + 0.545)
-    cell.via1(drain, edge + 2.8)
-    cell.via2(drain, edge + 2.8)
-    cell.via3(drain, edge + 2.8)
+    cell.via(1, drain, edge + 2.8)
+    cell.via(2, drain, edge + 2.8)
+    cell.via(3, drain, edge + 2.8)
     cell.box(MET3, drain - 0.25, edge + 2.55, drain + 0.25, edge + 3.05)
 
     # substrate tap beside the source
@@ -298,10 +294,10 @@ def draw_mid_reset(cell, spine_x, frame_x, edge):
     cell.box(MET1, x - 1.23, edge + 1.94, source + 0.13, edge + 2.2)
     cell.box(MET4, spine_x - 0.5, edge + 2.8 - 0.25, drain + 0.165, edge + 2.8 + 0.25)
     channel = edge + 1.1
-    cell.via1(source, channel)
-    cell.via2(source, channel)
+    cell.via(1, source, channel)
+    cell.via(2, source, channel)
     cell.box(MET3, frame_x - 0.5, channel - 0.25, source + 0.165, channel + 0.25)
-    cell.via1(gate, pad_y)
+    cell.via(1, gate, pad_y)
     cell.box(MET2, gate - 0.15, RAIL["rst"] - 0.2, gate + 0.15, pad_y + 0.13)
     return gate
 
@@ -313,14 +309,14 @@ def draw_taps(cell, x1, x2):
     tap_row(cell, x1, x2, PTAP_Y)
     cell.box(MET1, x2 - 1.2, PTAP_Y - 0.13, x2 - 0.34, PTAP_Y + 0.13)
     cell.box(MET1, x2 - 0.6, PTAP_Y - 0.13, x2 - 0.34, RAIL["vss"] + 0.1)
-    cell.via1(x2 - 0.47, RAIL["vss"])
+    cell.via(1, x2 - 0.47, RAIL["vss"])
 
     # well tap along the top of the PMOS row, joined to the vref rail at the left end
     cell.box(TAP, x1, NTAP_Y - 0.22, x2, NTAP_Y + 0.22)
     cell.box(NSDM, x1 - 0.125, NTAP_Y - 0.325, x2 + 0.125, NTAP_Y + 0.325)
     tap_row(cell, x1, x2, NTAP_Y)
     cell.box(MET1, x1 + 0.34, RAIL["vref"] - 0.1, x1 + 0.6, NTAP_Y + 0.13)
-    cell.via1(x1 + 0.47, RAIL["vref"])
+    cell.via(1, x1 + 0.47, RAIL["vref"])
 
 
 def tap_row(cell, x1, x2, y):
@@ -339,7 +335,7 @@ def rail(cell, name, points, x1, x2):
     y = RAIL[name]
     cell.box(MET2, x1, y - 0.2, x2, y + 0.2)
     for x in points:
-        cell.via1(x, y)
+        cell.via(1, x, y)
 
 
 # BRIDGE
@@ -358,7 +354,7 @@ def draw_bridge(cell, x, top_y, mid_y):
     cell.box(CAPM, x, y, x + width, y + length)
     cell.box(MET3, x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
     cell.box(MET3, x - 0.14, top_y - 0.4, x + 0.46, y)
-    cell.via3(x + 0.16, top_y)
+    cell.via(3, x + 0.16, top_y)
     cx = snap(x + width / 2)
     for dx in (-0.2, 0.2):
         for dy in (-0.2, 0.2):
@@ -413,7 +409,7 @@ def main(path):
     # FRAMES TO VSS
     for drop in (msb_frame_drop, lsb_frame_drop):
         cell.box(MET3, drop - 0.25, RAIL["vss"] - 0.25, drop + 0.25, ARRAY_Y)
-        cell.via2(drop, RAIL["vss"])
+        cell.via(2, drop, RAIL["vss"])
 
     # RESETS
     vcm_x = draw_top_reset(cell, top_spine)
