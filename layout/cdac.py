@@ -38,8 +38,6 @@ MSB_MAP = ["99877899",
            "99877899"]
 LSB_MAP = [row.replace("9", "4").replace("8", "3").replace("7", "2").replace("6", "1")
            .replace("5", "0").replace("x", "t") for row in MSB_MAP]
-MSB_NETS = {"9": "plate9", "8": "plate8", "7": "plate7", "6": "plate6", "5": "plate5", "x": "platex"}
-LSB_NETS = {"4": "plate4", "3": "plate3", "2": "plate2", "1": "plate1", "0": "plate0", "t": "vss"}
 UNITS = {"9": 16, "8": 8, "7": 4, "6": 2, "5": 1, "x": 1, "4": 16, "3": 8, "2": 4, "1": 2, "0": 1}
 
 # SWITCH ROW
@@ -134,7 +132,7 @@ def unit_origin(block_x, row, column):
     return block_x + column * PITCH, ARRAY_Y + row * PITCH
 
 
-def draw_block(cell, block_x, group_map, nets, plate_net, spine_x, spine_bottom):
+def draw_block(cell, block_x, group_map, plate_net, spine_x, spine_bottom):
     """One 4 x 8 block with its dummy ring. Returns {group: [strip x]}."""
     strips = {}
 
@@ -371,8 +369,8 @@ def main(path):
     top_spine = -1.3
     mid_spine = LSB_X + (COLUMNS - 1) * PITCH + UNIT + 1.3
     ring_bottom = ARRAY_Y + UNIT
-    msb = draw_block(cell, 0.0, MSB_MAP, MSB_NETS, "top", top_spine, PTAP_Y + 3.0)
-    lsb = draw_block(cell, LSB_X, LSB_MAP, LSB_NETS, "mid", mid_spine, ring_bottom + 2.3)
+    msb = draw_block(cell, 0.0, MSB_MAP, "top", top_spine, PTAP_Y + 3.0)
+    lsb = draw_block(cell, LSB_X, LSB_MAP, "mid", mid_spine, ring_bottom + 2.3)
 
     # BRIDGE
     row1 = ARRAY_Y + PITCH + UNIT / 2
