@@ -2,7 +2,6 @@
 
 Usage: python3 layout/cdac.py build/cdac.gds
 """
-import math
 import re
 import sys
 from pathlib import Path
