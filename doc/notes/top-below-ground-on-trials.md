@@ -26,5 +26,4 @@ pull-up, so top no longer follows the falling plate. On the extracted array
 the lowest top voltage is -0.103 V at tt, -0.179 V at ss_cold and -0.097 V at
 ff_hot, against -0.29 V, -0.34 V and -0.26 V with the old stack, and the DAC
 step error at the comp_clk edge is 0.0011 LSB at ss_cold (adc and step benches
-by `signoff sim signoff/embis.toml adc step`, extracted array, commit of this
-note).
+by `signoff sim` at each corner on commit c03f5e0, extracted array).
