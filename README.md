@@ -28,35 +28,45 @@ targets of the slow-cold and fast-hot corners (doc/bridge.md).
 
 ## Results
 
-Every figure below is from the schematic (wire loads estimated, no layout),
-simulated in the `signoff run signoff/embis.toml` run of .ci/run on commit
-3f54b03 (later commits change only documents and tests), at the corners of the limits file: tt (1.8 V, 27 C), ss_cold
-(1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). The
-worst corner is named.
+The figures below come from the `signoff run` of .ci/run on commit 0a77f84, at
+the corners of the limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+R and C) and ff_hot (1.98 V, 85 C, low R and C). The worst corner is named.
+The DAC array in every bench is the extracted layout of layout/cdac.py
+(capacitance only), and the comparator, bias, decoders and kit buffers are
+their schematics. signoff's table marks a row "on the schematic" whenever any
+cell of its bench is simulated from its SPICE netlist, which is true of every
+bench that has the kit buffers or the comparator.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.012 LSB | ff_hot |
-| runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 | ss_cold |
-| comparator, 0.9 mV to a valid decision | 20 ns | 0.81 ns | ss_cold |
-| comparator offset sigma, 40 mismatch runs | 5 mV | 3.59 mV | ss_cold |
-| whole converter, eight DC levels at 1 MS/s, endpoint error | 1.5 LSB | 0.11 LSB | every corner |
-| analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.137 mW | tt |
-| bias start-up after a 1 us ramp | 5 us | 0.04 us | ss_cold |
-| top reset error at the sampling instant | 0.1 mV | 1.3e-6 mV | ss_cold |
-| mid reset error at the sampling instant | 0.1 mV | 2.0e-10 mV | ss_cold |
-| input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 3.9 ns | ss_cold |
-| DAC step error at the comp_clk edge | 0.25 LSB | 0.0008 LSB | ss_cold |
-| AC weight of d5 against the LSB sub-array | 0.2 LSB | 0.013 LSB | ff_hot |
+| row | limit | worst | where | DAC |
+|---|---|---|---|---|
+| rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.092 LSB | ss_cold | extracted |
+| same row on the drawn cell alone (signoff/cdac.toml) | 0.5 LSB | 0.092 LSB | ss_cold | extracted |
+| runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 | ss_cold | extracted |
+| comparator, 0.9 mV to a valid decision | 20 ns | 0.81 ns | ss_cold | array as one MIM |
+| comparator offset sigma, 40 mismatch runs | 5 mV | 3.19 mV | ss_cold | array as one MIM |
+| whole converter, eight DC levels at 1 MS/s, endpoint error | 1.5 LSB | 0.11 LSB | every corner | extracted |
+| analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.137 mW | tt | extracted |
+| bias start-up after a 1 us ramp | 5 us | 0.04 us | ss_cold | none |
+| top reset error at the sampling instant | 0.1 mV | 1.3e-6 mV | ss_cold | extracted |
+| mid reset error at the sampling instant | 0.1 mV | 2.5e-10 mV | ss_cold | extracted |
+| input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 4.1 ns | ss_cold | extracted load |
+| DAC step error at the comp_clk edge | 0.25 LSB | 0.0011 LSB | ss_cold | extracted |
+| AC weight of d5 against the LSB sub-array | 0.2 LSB | 0.074 LSB | ss_cold | extracted |
+| lowest and highest top plate voltage in conversion | -0.3 V, 1.9 V | -0.179 V, 1.044 V | ss_cold | extracted |
+| top coupling to an LSB plate net | 0.08 fF | 0 fF | every corner | extracted |
+| MSB group top coupling out of proportion | 0.05 fF | 0.049 fF | every corner | extracted |
+| predicted rollover step of the drawn bridge | 0.02 LSB at tt, 0.105 LSB at the extremes | 0.007 LSB, 0.056 LSB | tt, ff_hot | extracted |
 
 The eight converter codes are the ideal ones, floor(vdiff/LSB + 511.5), at
 all three corners, so the 0.11 LSB is the quantisation of the chosen levels.
-The last five rows are the project's own, for the design review findings R1
-to R4 (doc/design_review.rst). The rows stated after
-extraction are met only on the schematic until the DAC is drawn. The model
-rows (ENOB, SFDR, model agreement) and the SAR logic's bench and flow rows
-are not measured yet. signoff/pending lists them with every part not built
-yet, and the run's verdict is SIGNOFF OPEN.
+The rows below the bias are the project's own, for the design review findings
+(doc/design_review.rst). The drawn cell passes KLayout's and Magic's DRC and
+netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The bridge
+figures before and after its resize are in doc/bridge.md, and the runs at the
+four crossings of the corners are in doc/crossings.md. The model rows (ENOB,
+SFDR, model agreement) and the SAR logic's bench and flow rows are not measured
+yet. signoff/pending lists them with every part not built yet, and the verdict
+of signoff/embis.toml is SIGNOFF OPEN.
 
 ## Blocks
 
