@@ -40,7 +40,7 @@ bench that has the kit buffers or the comparator.
 | row | limit | worst | where | DAC |
 |---|---|---|---|---|
 | rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.092 LSB | ss_cold | extracted |
-| same row on the drawn cell alone (signoff/cdac.toml) | 0.5 LSB | 0.092 LSB | ss_cold | extracted |
+| same row on the drawn cell alone (signoff/cdac.toml) | 0.5 LSB | 0.091 LSB | ss_cold | extracted |
 | runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 | ss_cold | extracted |
 | comparator, 0.9 mV to a valid decision | 20 ns | 0.81 ns | ss_cold | array as one MIM |
 | comparator offset sigma, 40 mismatch runs | 5 mV | 3.19 mV | ss_cold | array as one MIM |
