@@ -51,7 +51,7 @@ test: pytest
 # CROSSINGS
 # Outside CI: the shortest bench of each block at four corners that cross the
 # extremes, at most three runs at a time
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) benches/crossings.py
 
 clean:
