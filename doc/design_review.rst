@@ -153,7 +153,8 @@ with it confirms it. No requirement was eased.
        below ground, and the input gate could conduct again.
      - minor
      - No change. The plate dip up to the first trial is -0.212 V at tt,
-       -0.243 V at ff_hot and -0.170 V at ff, 85 C, 1.62 V, while top stays
+       -0.243 V at ff_hot and -0.170 V at ff, 85 C, 1.62 V on the schematic,
+       and -0.166 V at worst (ff_hot) on the extracted array, while top stays
        at 0.19 V or more, so nothing on top conducts and the held charge is
        kept. The input NMOS conducts only in weak inversion, which changes
        plate charge alone.

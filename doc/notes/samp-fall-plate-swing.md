@@ -34,3 +34,18 @@ junction. Charge taken by an input gate or a plate junction changes only the
 plate's own charge, and once the drivers set the plates, top is fixed by its
 own held charge. Every code of the adc run is the ideal one at every corner and
 crossing.
+
+On the drawn array (CI run of commit 0a77f84 and `make crossings` on commit
+c03f5e0, extracted DAC) the dip is smaller, because the plates carry their
+wiring to ground:
+
+| corner | plate_dip_v | top_dip_v | gate_charge_fc |
+|---|---|---|---|
+| tt | -0.137 V | 0.283 V | 0.022 fC |
+| ss_cold | -0.104 V | 0.313 V | 0.0009 fC |
+| ff_hot | -0.166 V | 0.259 V | 0.65 fC |
+| ff_hot_lowv | -0.112 V | 0.308 V | 0.15 fC |
+| ss_hot_lowv | -0.101 V | 0.317 V | 0.039 fC |
+| ss_cold_lowrc | -0.111 V | 0.309 V | 0.0009 fC |
+| ff_hot_highrc | -0.159 V | 0.262 V | 0.57 fC |
+
