@@ -28,8 +28,10 @@ targets of the slow-cold and fast-hot corners (doc/bridge.md).
 
 ## Results
 
-The figures below come from the `signoff run` of .ci/run on commit 0a77f84, at
-the corners of the limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
+The figures below come from the `signoff run` of .ci/run on commit 0a77f84,
+and a second .ci/run on commit 56c88c9 (later documents, tests and make targets
+outside CI) printed the same figures. They are taken at the corners of the
+limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
 R and C) and ff_hot (1.98 V, 85 C, low R and C). The worst corner is named.
 The DAC array in every bench is the extracted layout of layout/cdac.py
 (capacitance only), and the comparator, bias, decoders and kit buffers are
