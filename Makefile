@@ -26,14 +26,14 @@ picture: layout
 # BRIDGE CENTRING
 # The bridge bench at ss_cold and ff_hot on the extracted array, then the MIM
 # whose rollover steps at the two corners are equal and opposite. A missed row
-# ends signoff sim with an error, so only a missing log stops the target.
+# ends signoff sim with an error, so only a missing log stops the target. Each
+# corner runs in its own folder, which signoff empties first.
 bridge: layout
-	mkdir -p build/bridge
 	for corner in ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/embis.toml bridge --corner $$corner > build/bridge/$$corner.out; \
-	    cp build/signoff/embis.sim.bridge/spec/bridge/$$corner/command.log build/bridge/$$corner.log || exit 1; \
+	    $(SIGNOFF) sim signoff/embis.toml bridge --corner $$corner --out build/bridge/$$corner || :; \
 	done
-	$(PYTHON) benches/bridge_centre.py build/bridge/ss_cold.log build/bridge/ff_hot.log
+	$(PYTHON) benches/bridge_centre.py build/bridge/ss_cold/spec/bridge/ss_cold/command.log \
+	    build/bridge/ff_hot/spec/bridge/ff_hot/command.log
 
 # SIMULATION
 # One run of the whole converter at the typical corner, eight levels at 1 MS/s

@@ -53,7 +53,10 @@ ef9a5d1 (before) and of commit a601a32 (after), and by the dac bench of
 The schematic's estimates were short by 7.8 fF of CpL, mostly the mid spine
 and the met4 strips that cross the dummy ring, so the first bridge was 0.7 fF
 small and every rollover stepped by about +0.37 LSB. One redraw brought the
-predicted step within the 0.02 LSB drawing budget at tt. The dac bench's
+predicted step within the 0.02 LSB drawing budget at tt. Run again on the
+resized array (`make bridge`, extracted), the centring proposes 5.225 um x
+5.040 um, whose steps (-0.055 and +0.055 LSB) differ from the drawn bridge's by
+0.001 LSB, so one redraw was enough on the 5 nm grid. The dac bench's
 worst rollover DNL is larger than the predicted step, because it also holds the
 groups' uneven parasitics (about 0.03 LSB at midscale) and the junctions of the
 resets and drivers, which the bridge bench does not read.
