@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-.PHONY: all rtl layout picture bridge sim pytest test crossings clean
+.PHONY: all rtl layout picture bridge sim pytest test crossings montecarlo benchmark clean
 
 all: rtl layout
 
@@ -53,6 +53,20 @@ test: pytest
 # extremes, at most three runs at a time
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
+
+# MODEL
+# Outside CI: the model over MIM mismatch at ss_cold against the 40 transistor
+# runs of the dac bench there, and the model's speed against the transistor
+# converter. A missed row ends signoff sim with an error, so only a missing
+# run folder stops the target.
+montecarlo: layout
+	$(SIGNOFF) sim signoff/embis.toml model --corner ss_cold --out build/montecarlo/model || :
+	$(SIGNOFF) sim signoff/embis.toml dac --corner ss_cold --samples 40 --out build/montecarlo/dac || :
+	$(PYTHON) benches/model_montecarlo.py build/montecarlo/model/spec/model/ss_cold/model.json \
+	    build/montecarlo/dac/spec/dac
+
+benchmark: rtl layout
+	$(PYTHON) benches/model_benchmark.py
 
 clean:
 	rm -rf build

@@ -7,26 +7,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from embis.linearity import rollover_codes, rollover_dnl  # noqa: E402
+from embis.readout import read_dac_codes  # noqa: E402
 
 FAIL_LSB = 99.0
-
-
-def read_codes(path):
-    topp, topn = {}, {}
-    for line in path.read_text().splitlines()[1:]:
-        fields = line.split()
-        if len(fields) != 3:
-            continue
-        code = int(float(fields[0]))
-        topp[code] = float(fields[1]) * 1e-6
-        topn[code] = float(fields[2]) * 1e-6
-    return topp, topn
 
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "dac_codes.txt"
     try:
-        topp, topn = read_codes(path)
+        topp, topn = read_dac_codes(path)
         # a failed measure leaves 1e9 V behind, far outside the supplies
         for code in rollover_codes():
             for side in (topp, topn):

@@ -53,3 +53,21 @@ def converter_points(values, count):
         levels.append(values[f"vin{index}"])
         codes.append(int(round(code)))
     return levels, codes
+
+
+def read_dac_codes(path):
+    """({code: topp}, {code: topn}) in volts from the table the dac deck writes in uV."""
+    topp, topn = {}, {}
+    for line in path.read_text().splitlines()[1:]:
+        fields = line.split()
+        if len(fields) != 3:
+            continue
+        code = int(float(fields[0]))
+        topp[code] = float(fields[1]) * 1e-6
+        topn[code] = float(fields[2]) * 1e-6
+        # A failed measure leaves 1e9 V behind, far outside the supplies.
+        if not (-0.5 < topp[code] < 2.0 and -0.5 < topn[code] < 2.0):
+            raise ValueError(f"code {code} was not measured")
+    if not topp:
+        raise ValueError(f"{path} holds no codes")
+    return topp, topn
