@@ -13,6 +13,12 @@ build/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_cosim.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -o build/sar_ctrl.vvp rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
+# SAR LOGIC TESTBENCH
+# Self-checking testbench and reset test in Icarus, the command of bench sar_tb
+.PHONY: sar_tb
+sar_tb:
+	$(PYTHON) benches/sar_tb.py --out build/sar_tb
+
 # LAYOUT
 layout: build/cdac.gds
 

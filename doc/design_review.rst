@@ -115,9 +115,10 @@ with it confirms it. No requirement was eased.
      - minor
      - The transfer is stated as built, code = floor(vdiff/LSB + 511.5), and
        the SAR reference model and the Python tests use it.
-     - ``tests/test_linearity.py`` and the SAR smoke run. The transistor
-       conversion at 0 V and +/-0.88 mV against the SAR reference model
-       belongs to the SAR logic bench, which is not written yet.
+     - ``tests/test_linearity.py``, and ``sar_tb`` (row logic_bench), whose
+       reference model reads 511 at 0 V, 512 at +0.88 mV and 510 at -0.88 mV
+       in ``tests/test_sar_tb.py``. A transistor conversion at those three
+       levels against the reference model is not run yet.
    * - R10
      - Every StrongARM reset pulls the low preamp output to -1.0 V and lifts
        the other to 1.24 V, and the top difference moves by about 0.08 mV
@@ -146,7 +147,7 @@ with it confirms it. No requirement was eased.
        full-scale input (-0.368 V at ss_cold), through driver skew, which a
        slower pull-down gate in the decoder removed. On the extracted array
        top stays within -0.179 V and 1.044 V at every corner.
-     - SAR smoke test (samp rising with rst low or drv high). ``adc`` bench
+     - ``sar_tb`` (samp rising with rst low or drv high). ``adc`` bench
        rows top_low (-0.3 V) and top_high (1.9 V) at every corner.
    * - R12
      - When samp falls, the floating network of top and the MSB plates dips

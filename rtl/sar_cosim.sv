@@ -12,17 +12,19 @@ module sar_cosim (
 );
 
     sar_ctrl core (
-        .clk      (in[2]),
-        .rst_n    (in[1]),
-        .comp     (in[0]),
-        .samp     (control[23]),
-        .rst      (control[22]),
-        .drv      (control[21]),
-        .comp_clk (control[20]),
-        .dp       (control[19:10]),
-        .dn       (control[9:0]),
-        .dout     (result[10:1]),
-        .valid    (result[0])
+        .clk        (in[2]),
+        .rst_n      (in[1]),
+        .comp       (in[0]),
+        .start      (1'b0),
+        .continuous (1'b1),
+        .samp       (control[23]),
+        .rst        (control[22]),
+        .drv        (control[21]),
+        .comp_clk   (control[20]),
+        .dp         (control[19:10]),
+        .dn         (control[9:0]),
+        .dout       (result[10:1]),
+        .valid      (result[0])
     );
 
 endmodule

@@ -5,6 +5,8 @@ module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,      // 1 keeps the trial bit
+    input  logic       start,     // one-clock request for a conversion
+    input  logic       continuous,
     output logic       samp,
     output logic       rst,
     output logic       drv,
@@ -17,17 +19,30 @@ module sar_ctrl (
 
     // CYCLE COUNT
     logic [3:0] cycle;
+    logic       requested;        // start seen and not yet served
+    logic       advance;
+
+    // The count waits at cycle 0, where the input tracks, until continuous is
+    // high or a start is present or remembered. A start that arrives after a
+    // conversion has left cycle 0 is kept for the next one, so every served
+    // request gets a sample taken after it.
+    assign advance = continuous || start || requested || (cycle != 4'd0);
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) cycle <= 4'd0;
-        else        cycle <= cycle + 4'd1;
+        if (!rst_n)                          requested <= 1'b0;
+        else if (cycle == 4'd0 && advance)   requested <= 1'b0;
+        else if (start)                      requested <= 1'b1;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)       cycle <= 4'd0;
+        else if (advance) cycle <= cycle + 4'd1;
 
     // NEXT-CYCLE DECODE
-    logic reset_next, drive_next, start_next, last_next;
+    logic reset_next, drive_next, msb_next, last_next;
 
     assign reset_next = (cycle >= 4'd14) || (cycle <= 4'd2);
     assign drive_next = (cycle >= 4'd4) && (cycle <= 4'd13);
-    assign start_next = (cycle == 4'd4);
+    assign msb_next   = (cycle == 4'd4);
     assign last_next  = (cycle == 4'd14);
 
     // SWITCH PHASES
@@ -67,7 +82,7 @@ module sar_ctrl (
             trial <= 10'd0;
             dp    <= 10'd0;
             dn    <= 10'd0;
-        end else if (start_next) begin
+        end else if (msb_next) begin
             trial <= 10'b10_0000_0000;
             dp    <= 10'b10_0000_0000;
             dn    <= 10'b01_1111_1111;

@@ -66,9 +66,11 @@ The rows below the bias are the project's own, for the design review findings
 netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The bridge
 figures before and after its resize are in doc/bridge.md, and the runs at the
 four crossings of the corners are in doc/crossings.md. The model rows (ENOB,
-SFDR, model agreement) and the SAR logic's bench and flow rows are not measured
-yet. signoff/pending lists them with every part not built yet, and the verdict
-of signoff/embis.toml is SIGNOFF OPEN.
+SFDR, model agreement) and the SAR logic's flow rows are not measured yet. The
+SAR logic's testbench rows (failures and unknown outputs, both 0) were measured
+by `signoff sim signoff/embis.toml sar_tb`, not yet in a CI run.
+signoff/pending lists the rows not measured with every part not built yet, and
+the verdict of signoff/embis.toml is SIGNOFF OPEN.
 
 ## Blocks
 
@@ -85,7 +87,8 @@ of signoff/embis.toml is SIGNOFF OPEN.
 | spice/bias.spice | constant-gm beta multiplier with a res_high_po resistor and a start-up branch |
 | spice/comparator.spice | preamp, StrongARM and SR latch |
 | spice/embis_adc.spice | both DAC sides, comparator, bias and the kit buffers that drive the DAC controls |
-| rtl/sar_ctrl.sv | SAR controller; rtl/sar_cosim.sv wraps it for ngspice's d_cosim |
+| rtl/sar_ctrl.sv | SAR controller with continuous and single-conversion modes (doc/sar_logic.md); rtl/sar_cosim.sv wraps it for ngspice's d_cosim in continuous mode |
+| tests/sar_tb.sv | self-checking testbench and reset test of the controller in Icarus, run by benches/sar_tb.py (`make sar_tb`) |
 | embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), and the bridge sizing from a netlist's capacitors (bridge.py) |
 
 The converter benches run the SAR logic in Icarus through d_cosim, behind kit

@@ -8,3 +8,6 @@ Cause: `$isunknown` in Icarus 13 returns 1 for some concatenations wider than
 
 Fix: the testbench reduces the outputs with `(^outputs) === 1'bx` on one
 35-bit wire.
+
+sar_tb, which replaced the smoke testbench, tests each output bit on its own
+and counts every bit that is X or Z.

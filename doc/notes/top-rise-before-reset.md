@@ -14,5 +14,7 @@ plates. The SAR smoke test counts every rising samp that finds rst low or drv
 high, and a first attempt that decoded cycle 14 alone left a one-cycle gap in
 rst at cycle 0, which that test caught through the codes.
 
+sar_tb now fails every rising samp that finds rst low or drv high.
+
 After the fix the highest top voltage in the adc run (schematic) is 0.952 V at
 tt, 1.055 V at ss_cold and 0.873 V at ff_hot.

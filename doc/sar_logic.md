@@ -1,0 +1,87 @@
+# SAR controller and its testbench
+
+The controller (rtl/sar_ctrl.sv) runs the 16-cycle schedule of the
+architecture's timing table from a 4-bit cycle count. Every output is decoded
+from that count and registered, so the schedule is the same in both run modes.
+dout is a result register that holds the last code, and valid is high for the
+one clock in which a new code is loaded.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 16 MHz clock, one conversion every 16 cycles |
+| rst_n | in | asynchronous reset, low active |
+| comp | in | comparator decision, 1 keeps the trial bit |
+| start | in | one-clock request for one conversion |
+| continuous | in | high for back-to-back conversions |
+| samp, rst, drv, comp_clk | out | input gates, top reset, plate drivers, comparator clock |
+| dp[9:0], dn[9:0] | out | trial code of the P array and its complement for the N array |
+| dout[9:0], valid | out | result register and its load strobe |
+
+## Run modes
+
+With continuous high the count never stops, and the controller converts back to
+back as it did before it had run modes. The d_cosim wrapper (rtl/sar_cosim.sv)
+ties continuous high and start low, so the converter benches see the same
+schedule.
+
+With continuous low the count waits at cycle 0 with the input tracking (samp
+and rst high, drv low, no comp_clk). A conversion begins on the clock at which
+start is high, or at the next cycle 0 if a conversion is running. A start is
+remembered in a request flag until a conversion begins, so several starts
+during one conversion are served by one more conversion, and every request gets
+a sample taken after it. Dropping continuous during a conversion lets it finish.
+The reset clears the count, the request flag and the result register.
+
+| signal | reset value |
+|---|---|
+| samp, rst | 1 |
+| drv, comp_clk, valid | 0 |
+| dp, dn, dout | 0 |
+
+## Testbench
+
+tests/sar_tb.sv converts through a behavioural DAC, (dp - dn) * LSB / 2, and a
+comparator that decides on the rising comp_clk and holds its decision. The
+input is taken when rst falls. Each code is compared with the reference
+floor(vdiff/LSB + 511.5), clipped to 0 and 1023. The bench converts, in
+continuous mode, the 1024 code centres, both sides of each of the 1023
+transitions at 0.1 LSB, 2,000 seeded levels within full scale, and +/-0.9 V and
++/-1.0 V. It then covers single conversions: pairs of starts from idle at gaps
+of 1 to 100 clocks (two codes, max(gap, 16) clocks apart), three starts within
+one conversion (two codes), start held high for 40 clocks, and 400 seeded
+start pulses and toggles of continuous.
+
+At three quarters of every clock the bench compares samp, rst, drv, comp_clk
+and valid with the timing table, counted from the clock on which a conversion
+begins, checks that dn is the complement of dp while drv is high and both are
+zero otherwise, and that dout changes only with valid. It also fails samp
+rising while rst is low or drv high, samp falling before rst, and drv rising
+while samp is high. Each failure is printed, the first 1000 in full, and
+counted in `failures`.
+
+The reset test asserts rst_n 300 times at a seeded clock and phase of a
+conversion in either mode, holds it for up to 150 ns and releases it at another
+phase. Phases within 1 ns of a rising clock edge are moved on, because a
+release there is a recovery violation, which a reset synchroniser ahead of the
+macro must prevent. The outputs must take their reset values 0.5 ns after rst_n
+falls. From the power-up reset to the end, every output bit that is X or Z an
+eighth of a clock after each clock edge adds one to `unknown_outputs`. The
+power-up reset is taken in single mode, so an output that depends on a state
+the reset leaves unknown shows up before continuous mode can clear it. Note
+that Icarus treats an unknown if condition as false, so an unreset internal
+register that only gates a count (such as the request flag) stays hidden at
+RTL. The gate-level simulation of the OpenROAD netlist is where such a slip
+would show.
+
+`make sar_tb`, or `signoff sim signoff/embis.toml sar_tb`, runs the bench
+through benches/sar_tb.py, which prints both figures, or 999999 for both when
+the compilation or the run fails or a figure is missing. The run takes about
+8 s. The planted fault tests/faults/fault_logic.patch loads the result from dp
+instead of from the decided code, so bit 0 is always 1, and the bench reads
+3085 failures.
+
+tests/sar_trace_tb.sv prints every output at every clock edge and output change
+in continuous mode, with seeded comp, start toggles and three resets at odd
+phases. tests/cases/sar_continuous_trace.txt holds that trace from the
+controller before it had run modes, and the pytest checks the current
+controller against it line by line.
