@@ -1,4 +1,3 @@
-"""Time of the model for 4096 conversions against the transistor converter's time per conversion."""
 import json
 import subprocess
 import sys

@@ -1,4 +1,3 @@
-"""Monte Carlo of the split-array model over MIM mismatch against the transistor set."""
 import json
 import math
 import sys

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Write an extracted cdac as a short netlist for the model tests: its MIMs, and its
-parasitic capacitors on top and mid summed per pair of nets."""
-
 import sys
 from pathlib import Path
 
