@@ -54,5 +54,13 @@ test: pytest
 crossings: rtl layout
 	$(PYTHON) benches/crossings.py
 
+# FLOW
+# The SAR logic through the kit's stock OpenROAD flow in build/flow, on two
+# threads: prints slack_slow_ns, slack_fast_ns and route_violations (the
+# sar_flow bench of signoff/embis.toml runs the same script)
+.PHONY: flow
+flow:
+	$(PYTHON) flow/sar_flow.py
+
 clean:
 	rm -rf build

@@ -1,0 +1,28 @@
+# Times the routed SAR controller at one corner, with only that corner's
+# Liberty loaded, as sign-off does: extraction with the corner's RC rules, the
+# project's SDC (with its 5 % derate) on the built tree, on-chip variation,
+# recovery, removal and clock gating checks. Run by flow/sar_flow.py with
+# EMBIS_LIB, EMBIS_RCX, EMBIS_ODB, EMBIS_SDC and EMBIS_SPEF set.
+read_liberty $::env(EMBIS_LIB)
+read_db $::env(EMBIS_ODB)
+
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(EMBIS_RCX)
+write_spef $::env(EMBIS_SPEF)
+read_spef $::env(EMBIS_SPEF)
+
+set ::clock_tree_built 1
+source $::env(EMBIS_SDC)
+set_propagated_clock [all_clocks]
+sta::set_analysis_type_cmd on_chip_variation
+sta::set_recovery_removal_checks_enabled 1
+sta::set_gated_clk_checks_enabled 1
+# A load set by the SDC reaches the reduced net models only once the
+# parasitics are read again.
+read_spef $::env(EMBIS_SPEF)
+
+check_setup -verbose
+report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
+report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
+puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
