@@ -1,11 +1,3 @@
-# Constraints of the SAR controller (rtl/sar_ctrl.sv): 16 MHz, one conversion
-# in 16 cycles. Read by the flow (flow/config.mk) and by flow/corner_sta.tcl,
-# which times the routed design at one corner at a time.
-#
-# Ports: inputs clk, rst_n, comp, start, continuous; outputs samp, rst, drv,
-# comp_clk, dp[9:0], dn[9:0], dout[9:0], valid. Inputs other than clk and comp
-# are taken by all_inputs, so ports added later are constrained too.
-
 # at_mean_arrival: port budgets against the tree's mean clock arrival
 source /opt/signoff/sdc.tcl
 

@@ -1,8 +1,5 @@
-# Times the routed SAR controller at one corner, with only that corner's
-# Liberty loaded, as sign-off does: extraction with the corner's RC rules, the
-# project's SDC (with its 5 % derate) on the built tree, on-chip variation,
-# recovery, removal and clock gating checks. Run by flow/sar_flow.py with
-# EMBIS_LIB, EMBIS_RCX, EMBIS_ODB, EMBIS_SDC and EMBIS_SPEF set.
+# One corner's Liberty alone, as sign-off times it. flow/sar_flow.py sets
+# EMBIS_LIB, EMBIS_RCX, EMBIS_ODB, EMBIS_SDC and EMBIS_SPEF.
 read_liberty $::env(EMBIS_LIB)
 read_db $::env(EMBIS_ODB)
 

@@ -1,21 +1,4 @@
 #!/usr/bin/env python3
-"""SAR controller through the kit's stock OpenROAD flow (sar_flow bench).
-
-Runs the stock OpenROAD-flow-scripts Makefile of $FLOW_HOME on flow/config.mk
-(sky130hd, 16 MHz, CORNERS = slow fast, the 5 % derate in flow/constraint.sdc)
-with its work folder at build/flow, on 2 threads. Then it times the routed
-design once for each corner, with only that corner's Liberty loaded
-(flow/corner_sta.tcl), and counts the detailed router's DRC and the antenna
-violations from the flow's own reports. It prints
-
-    slack_slow_ns = X        worst of setup and hold at the slow corner
-    slack_fast_ns = Y        the same at the fast corner
-    route_violations = N     detailed-route DRC plus antenna violations
-
-and, if the flow fails or a report is missing or unreadable, failing values
-(-999 ns, 999) with a non-zero exit. `python3 flow/sar_flow.py --reports`
-reads an existing build/flow again without running the flow.
-"""
 import math
 import os
 import re

@@ -85,3 +85,34 @@ in continuous mode, with seeded comp, start toggles and three resets at odd
 phases. tests/cases/sar_continuous_trace.txt holds that trace from the
 controller before it had run modes, and the pytest checks the current
 controller against it line by line.
+
+## OpenROAD flow
+
+`make flow`, or the sar_flow bench, runs flow/sar_flow.py. It takes the
+controller through the kit's stock OpenROAD-flow-scripts on sky130hd with
+flow/config.mk (CORNERS = slow fast, 16 MHz) and its work folder in build/flow,
+on two threads, and never calls the flow's `make lvs`, which fails as
+installed. It then times the routed design with one corner's Liberty at a time
+(flow/corner_sta.tcl): ss_n40C_1v60 with max RC for slow and ff_100C_1v95 with
+min RC for fast, the kit's nearest views to ss_cold and ff_hot, both with the
+SDC's 5 % derate on cell and net delays. The figure of a corner is the worse of
+its setup and hold slack, recovery and removal included.
+
+Figures of `signoff sim signoff/embis.toml sar_flow` on commit 42056f4, with the
+run modes in the RTL:
+
+| figure | value |
+|---|---|
+| slack_slow_ns | 0.495 (removal of rst_n; setup 3.09 ns at the samp output) |
+| slack_fast_ns | 0.203 (removal of rst_n; setup 4.49 ns) |
+| route_violations | 0 (detailed route 0, antenna nets 0) |
+| cells besides fill and taps | 202 |
+| die | 71.11 um x 71.11 um at 40 % core utilisation |
+| run time | 294 s under signoff, with other runs sharing the machine |
+
+comp is budgeted 20 ns from the rise of comp_clk at its port, the
+specification's comparator row, which leaves about 8 ns of setup at the slow
+corner (doc/notes/flow-comp-reference-edge.md). comp_clk has no output delay,
+because one against either edge would also time its enable as half-cycle data,
+so check_setup lists it as the one unconstrained endpoint.
+
