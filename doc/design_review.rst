@@ -78,7 +78,9 @@ with it confirms it. No requirement was eased.
      - ``bridge`` bench at every corner (row bridge_top_lsb_coupling,
        0.08 fF from top to each LSB-side plate net) on the extracted array,
        which reads 0 fF because the LSB plate nets stay 15 um or more from
-       every top conductor. The model is not written yet.
+       every top conductor. The model (``model`` bench) adds each top
+       coupling to its plate net's weight, and row model_agreement holds it
+       to the transistor rollovers at every corner.
    * - R6
      - The mismatch budget assumed two averaging arrays, but the DAC bench
        was not said to be differential. Judged per array the 38-of-40 row
@@ -88,8 +90,11 @@ with it confirms it. No requirement was eased.
      - The ``dac`` bench takes rollover_dnl_lsb and rollover_pass on
        topp - topn with the N array on the complement code, and logs each
        array's own worst. Bridge mismatch is in the budget.
-     - 40-run ``dac`` set at ss_cold (row dac_mismatch_yield). The model's
-       Monte Carlo is not written yet.
+     - 40-run ``dac`` set at ss_cold (row dac_mismatch_yield), and
+       ``make montecarlo``: 2000 runs of the model with the bridge's own
+       mismatch give a yield of 1.000 at 0.5 LSB and a midscale sigma of
+       0.108 LSB against 0.094 LSB for the 40 transistor runs
+       (doc/model.md).
    * - R7
      - Ca is fixed while C0 follows the MIM corner (53.0 fF, 61.3 fF and
        45.5 fF at tt, ss_cold and ff_hot) and the wiring does not, which
@@ -107,7 +112,9 @@ with it confirms it. No requirement was eased.
      - minor
      - Noise from the top-node capacitance at each corner, and TGs sized
        with the ss_cold load.
-     - ``tg`` bench. The model's noise term is not written yet.
+     - ``tg`` bench. The ``model`` bench takes kT/C on the whole extracted
+       top node at each corner: 78 uV differential at ff_hot, 66 uV at tt
+       (doc/model.md).
    * - R9
      - With N on the complement and both terminations grounded, zero input
        converts to 511 and every threshold sits at an odd multiple of half an
@@ -191,10 +198,13 @@ with it confirms it. No requirement was eased.
        equals the transient by linearity, so the agreement row could not
        fail and the charge equations would never be tested.
      - serious
-     - The model is to compute every weight from the charge equations with
-       the extracted capacitors and the corner's MIM value. It is not built
-       yet.
-     - Not covered yet. signoff/pending lists the model and its rows.
+     - The model computes every weight from the charge equations with the
+       extracted capacitors and the corner's MIM value from an AC run of one
+       unit, and compares its rollovers with the transient of the extracted
+       transistor DAC.
+     - Row model_agreement at every corner (0.010 LSB worst, ss_cold), and
+       ``tests/test_model.py``, where a copy of the model with R4's slip
+       planted reads 0.40 LSB against the extracted array's tt rollovers.
    * - R16
      - The kit's KLayout device generators import gdsfactory and kfactory,
        which the kit's Python lacks, so a layout script built on them stops
@@ -212,7 +222,9 @@ with it confirms it. No requirement was eased.
        reads (fault_circuit_dac) and in the layout script itself
        (fault_layout), each rebuilding the GDS.
      - The two [[fault]] entries of signoff/embis.toml, caught by the
-       bridge_step_typical row.
+       bridge_step_typical row. The fault that must move a model figure
+       (fault_circuit_model) is planted in the preamplifier, which stays
+       schematic, and is caught by the enob row.
 
 The reviewers found sound: the LSB of 1.758 mV, the 16-cycle schedule with no
 overlap of rst, samp and drv, the SR latch holding through the StrongARM
