@@ -124,8 +124,11 @@ with it confirms it. No requirement was eased.
        the SAR reference model and the Python tests use it.
      - ``tests/test_linearity.py``, and ``sar_tb`` (row logic_bench), whose
        reference model reads 511 at 0 V, 512 at +0.88 mV and 510 at -0.88 mV
-       in ``tests/test_sar_tb.py``. A transistor conversion at those three
-       levels against the reference model is not run yet.
+       in ``tests/test_sar_tb.py``. The ``adc`` bench's codes equal the
+       reference at its eight levels at every corner, +4 LSB and -3 LSB among
+       them. Transistor conversions at 0 V and +/-0.88 mV are not run:
+       +/-0.88 mV lies 0.001 LSB from a transition, so one conversion there
+       reads the comparator's offset rather than the transfer.
    * - R10
      - Every StrongARM reset pulls the low preamp output to -1.0 V and lifts
        the other to 1.24 V, and the top difference moves by about 0.08 mV
