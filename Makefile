@@ -2,7 +2,7 @@ PYTHON ?= python3
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 
-.PHONY: all rtl layout picture bridge sim pytest test crossings montecarlo benchmark clean
+.PHONY: all rtl layout picture bridge sim pytest test crossings montecarlo benchmark datasheet clean
 
 all: rtl layout
 
@@ -73,6 +73,22 @@ montecarlo: layout
 
 benchmark: rtl layout
 	$(PYTHON) benches/model_benchmark.py
+
+# DATASHEET
+# Outside CI: the model bench at each corner and the comparator over input
+# level at ss_cold, then the plots of doc/datasheet.md. The comp deck scales its
+# plate step for 0.9 mV alone, so at the other levels it prints resolve_ns as
+# failed and signoff sim ends with an error. benches/datasheet.py reads the
+# rise and fall delays instead and stops on a missing run or figure.
+COMP_LEVELS = 0.01m,0.02m,0.05m,0.1m,0.2m,0.45m,1m,2m,5m,10m,50m
+
+datasheet: layout
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim signoff/embis.toml model --corner $$corner -j 1 --out build/datasheet/model_$$corner || :; \
+	done
+	$(SIGNOFF) sim signoff/embis.toml comp --corner ss_cold -j 1 --at vsmall=$(COMP_LEVELS) \
+	    --out build/datasheet/comp_sweep || :
+	$(PYTHON) benches/datasheet.py build/datasheet doc
 
 clean:
 	rm -rf build

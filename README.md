@@ -6,7 +6,8 @@ MSB sub-array of two 5+5-bit split-capacitor DACs, compares the top plates with
 a preamplified StrongARM comparator, and is sequenced by a 16-cycle SAR
 controller in SystemVerilog. Full scale is 1.8 V peak-to-peak differential
 (VREF = 0.9 V), so one LSB is 1.758 mV, and the transfer is
-code = floor(vdiff/LSB + 511.5).
+code = floor(vdiff/LSB + 511.5). Pins, operating conditions, timing and every
+figure per corner are in the datasheet, doc/datasheet.md.
 
 What sets Embis apart is its bridge capacitor. It is sized as the total
 capacitance from the LSB-side node (mid) to the top plate from the
@@ -28,9 +29,9 @@ targets of the slow-cold and fast-hot corners (doc/bridge.md).
 
 ## Results
 
-The figures below come from the `signoff run` of .ci/run on commit 0a77f84,
-and a second .ci/run on commit 56c88c9 (later documents, tests and make targets
-outside CI) printed the same figures. They are taken at the corners of the
+The figures below, except the model and SAR rows, come from the `signoff run`
+of .ci/run on commit 0a77f84, and a second .ci/run on commit 56c88c9 (later
+documents, tests and make targets outside CI) printed the same figures. They are taken at the corners of the
 limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
 R and C) and ff_hot (1.98 V, 85 C, low R and C). The worst corner is named.
 The DAC array in every bench is the extracted layout of layout/cdac.py
@@ -49,6 +50,12 @@ bench that has the kit buffers or the comparator.
 | whole converter, eight DC levels at 1 MS/s, endpoint error | 1.5 LSB | 0.11 LSB | every corner | extracted |
 | analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.137 mW | tt | extracted |
 | bias start-up after a 1 us ramp | 5 us | 0.04 us | ss_cold | none |
+| model ENOB, 4096-point sine 0.5 dB below full scale | 9.0 bits | 9.72 bits | ff_hot | extracted (model) |
+| model SFDR, the same sine | 66 dB (stretch) | 83.3 dB | tt | extracted (model) |
+| model against the transistor DAC, rollover DNL | 0.2 LSB | 0.010 LSB | ss_cold | extracted |
+| SAR testbench, conversions unlike the reference | 0 | 0 | RTL | none |
+| SAR reset test, unknown output bits | 0 | 0 | RTL | none |
+| SAR flow, slack at the slow and fast corners, route violations | 0 ns, 0 ns, 0 | not yet measured | flow corners | none |
 | top reset error at the sampling instant | 0.1 mV | 1.3e-6 mV | ss_cold | extracted |
 | mid reset error at the sampling instant | 0.1 mV | 2.5e-10 mV | ss_cold | extracted |
 | input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 4.1 ns | ss_cold | extracted load |
@@ -61,16 +68,18 @@ bench that has the kit buffers or the comparator.
 
 The eight converter codes are the ideal ones, floor(vdiff/LSB + 511.5), at
 all three corners, so the 0.11 LSB is the quantisation of the chosen levels.
-The rows below the bias are the project's own, for the design review findings
+The rows below the SAR flow are the project's own, for the design review findings
 (doc/design_review.rst). The drawn cell passes KLayout's and Magic's DRC and
 netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The bridge
 figures before and after its resize are in doc/bridge.md, and the runs at the
-four crossings of the corners are in doc/crossings.md. The model rows (ENOB,
-SFDR, model agreement) and the SAR logic's flow rows are not measured yet. The
-SAR logic's testbench rows (failures and unknown outputs, both 0) were measured
-by `signoff sim signoff/embis.toml sar_tb`, not yet in a CI run.
-signoff/pending lists the rows not measured with every part not built yet, and
-the verdict of signoff/embis.toml is SIGNOFF OPEN.
+four crossings of the corners are in doc/crossings.md. The model rows and
+the SAR testbench rows are not yet from a CI run. They were printed by
+`signoff sim signoff/embis.toml model --corner CORNER` at each corner and by
+`signoff sim signoff/embis.toml sar_tb`, on commit e143074, and the datasheet
+names each run. The model's comparator noise is a .noise estimate. The SAR
+logic's flow rows are not measured yet, because the OpenROAD flow script is
+not written. signoff/pending lists them with every part not built yet, and the
+verdict of signoff/embis.toml is SIGNOFF OPEN.
 
 ## Blocks
 
@@ -114,9 +123,12 @@ make bridge  # bridge bench at ss_cold and ff_hot, and the centred bridge MIM
 
 `make test` is the command that CI runs (.ci/run). `make crossings` runs the
 shortest bench of each block at four extra corners outside CI
-(doc/crossings.md). One bench at one corner is
+(doc/crossings.md). `make datasheet` runs the model bench at each corner and a
+comparator sweep at ss_cold, then draws the plots of doc/datasheet.md with
+benches/datasheet.py. One bench at one corner is
 run with `signoff sim signoff/embis.toml BENCH --corner tt`.
 
-Python 3 with numpy, scipy, pytest and klayout, ngspice 45 with its Icarus
+Python 3 with numpy, scipy, pytest and klayout (and matplotlib for
+`make datasheet`), ngspice 45 with its Icarus
 bridge (ivlng), Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under
 $PDK_ROOT are needed.

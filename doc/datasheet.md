@@ -1,0 +1,283 @@
+# Embis datasheet
+
+Embis is a 10-bit, 1 MS/s fully differential SAR ADC on SKY130 for the column
+readout of an imaging chip. The input is sampled on the bottom plates of the
+MSB sub-array of two 5+5-bit split-capacitor DACs. A preamplified StrongARM
+comparator compares the two top plates, and a 16-cycle SAR controller in
+SystemVerilog runs the conversion. The bridge capacitor of each DAC is sized
+from the parasitics of the extracted array (doc/bridge.md), which keeps the 31
+rollovers of the LSB sub-array within 0.1 LSB at every corner before
+mismatch.
+
+Embis comes as two parts that the integrator joins:
+
+- the analog core `embis_adc` (spice/embis_adc.spice), with both DAC sides,
+  the comparator, its bias and the kit sky130_fd_sc_hd buffers that drive the
+  DAC controls;
+- the controller `sar_ctrl` (rtl/sar_ctrl.sv), to be synthesised on
+  sky130_fd_sc_hd.
+
+Of the core, only the DAC side (cdac) is drawn. The comparator, bias,
+decoders and buffers exist as schematics, and the controller has not been
+through the OpenROAD flow yet.
+
+## Block diagram
+
+```
+                 embis_adc (SPICE, only cdac drawn)
+ vinp --[cdac P: x 16 8 4 2 1 | Cb | 16 8 4 2 1 t]--topp--+
+                                                          +--[preamp]--[strongarm]--[sr_latch]--[buf]--+ comp
+ vinn --[cdac N: x 16 8 4 2 1 | Cb | 16 8 4 2 1 t]--topn--+      ^ pbias                               |
+                 ^                                           [bias]                                    |
+                 | input gates, plate drivers, resets                                                  |
+          [kit buffers] <-- samp rst drv comp_clk dp[9:0] dn[9:0] <--+                                 |
+                                                                     |                                 |
+ vref (0.9 V), vcm (0.45 V), vdda, vddd, vss                         |                                 |
+                                                                     |                                 |
+                 sar_ctrl (RTL)                                      |                                 |
+ clk, rst_n, start, continuous --> [cycle count, trial and result registers] <-------------------------+
+                                                 |
+                                                 +--> dout[9:0], valid
+```
+
+The drawn DAC side, as `make picture` renders build/cdac.gds from
+layout/cdac.py:
+
+![Drawn DAC side](cdac_layout.png)
+
+## Pins
+
+| pin | part | direction | function |
+|---|---|---|---|
+| vinp, vinn | embis_adc | analog in | differential input, each between 0 V and VREF around 0.45 V |
+| vref | embis_adc | supply | 0.9 V reference of the plate drivers and the n-well of the input gates |
+| vcm | embis_adc | supply | 0.45 V to which the top plates are reset |
+| vdda | embis_adc | supply | analog supply (comparator, bias, gate decoders) |
+| vddd | embis_adc | supply | supply of the control buffers, the same as the controller's |
+| vss | embis_adc | ground | the one ground and substrate tap of the core |
+| clk | sar_ctrl | in | 16 MHz clock |
+| rst_n | sar_ctrl | in | asynchronous reset, low active |
+| start | sar_ctrl | in | one-clock request for one conversion while continuous is low |
+| continuous | sar_ctrl | in | high for back-to-back conversions |
+| dout[9:0] | sar_ctrl | out | result register, held until the next result |
+| valid | sar_ctrl | out | high for the one clock in which dout is loaded |
+| comp | core to controller | internal | comparator decision, 1 keeps the trial bit |
+| samp, rst, drv, comp_clk | controller to core | internal | input gates, top reset, plate drivers, comparator clock |
+| dp[9:0], dn[9:0] | controller to core | internal | trial code of the P array and its complement for the N array |
+
+The internal nets are ports of both parts and must be wired one to one. In the
+converter benches the controller runs in Icarus through ngspice's d_cosim
+(rtl/sar_cosim.sv ties continuous high and start low), so single mode has been
+checked on the RTL testbench alone.
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply vdda and vddd | 1.62 V to 1.98 V (1.8 V typical) |
+| temperature | -40 C to 85 C |
+| reference vref | 0.9 V |
+| top-plate common mode vcm | 0.45 V |
+| clock | 16 MHz (62.5 ns), 16 cycles a conversion |
+| conversion rate | 1 MS/s |
+| differential full scale | +/-0.9 V (1.8 V peak-to-peak) |
+| input common mode | 0.45 V, each input between 0 V and 0.9 V |
+| absolute input | up to VREF + 0.3 V, above which the n-well of the input gates is forward-biased |
+| LSB | 1.8 V / 1024 = 1.758 mV |
+| transfer | code = floor(vdiff/LSB + 511.5), clipped to 0 and 1023 |
+
+Zero input reads 511, and every threshold lies half an LSB off a multiple of
+the LSB. The benches drive each input through 1 kohm, vref through 20 ohm,
+vcm through 200 ohm and the clock through 50 ohm with 1 ns edges, so these are
+the source impedances for which the figures below hold. Offsets are untrimmed.
+
+The three corners are those of the limits file:
+
+| corner | process | supply | temperature | R and C |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+Four further corners that cross these extremes are in doc/crossings.md.
+
+## Conversion timing
+
+The controller counts cycles 0 to 15. In continuous mode the count never
+stops, and in single mode it waits at 0 until a start. Every control output is
+registered.
+
+| cycle | action |
+|---|---|
+| 0 to 3 | samp and rst high, drv low, the input is tracked |
+| 4 | rst falls on the rising edge (sampling instant), samp falls on the falling edge |
+| 5 to 14 | drv high. A trial bit is set on each rising edge, comp_clk rises on the falling edge, and the decision is registered on the next rising edge |
+| 15 | drv falls and rst rises on the rising edge, dout is loaded and valid is high for this cycle, samp rises on the falling edge |
+
+In continuous mode (continuous high) a sample is taken every 16 clocks, the
+input is tracked for 4.5 clocks (281 ns) before each sampling instant, and
+valid rises 11 clocks (687.5 ns) after it.
+
+In single mode (continuous low) the controller waits in cycle 0 with the
+input tracking. A conversion begins on the rising edge at which start is high
+(cycle 0 to 1), or at the next cycle 0 if one is running. The sampling instant
+is 3 clocks after that edge, and valid rises 14 clocks after it. A start
+during a conversion is remembered, so several starts within one conversion are
+served by one more conversion, sampled after the request. Dropping continuous
+lets a running conversion finish.
+
+rst_n clears the count, the pending request and the result register (samp and
+rst go high, everything else low). It is asserted asynchronously, but its
+release must be synchronised to clk by the integrator, because a release
+within 1 ns of a rising edge is a recovery violation.
+
+## Performance
+
+Every row of the specification and every row the project added for its design
+review is listed below, at the corners where it is held. An empty cell is a
+corner at which the row is not held, and a figure in parentheses is printed
+there for reference only. The source of a figure is one of:
+
+- extracted: the DAC array is the extracted layout of layout/cdac.py
+  (capacitance only), and the decoders, comparator, bias and kit buffers are
+  their schematics (signoff prints such rows as "on the schematic", because
+  any schematic cell in a bench marks the row so);
+- schematic: every block is its schematic (the comparator benches reach the
+  comparator through one MIM that stands for the array);
+- model: embis/model.py, the split-array charge equations with the corner's
+  extracted capacitors and MIM value, the comparator's input noise as a .noise
+  estimate and kT/C of the top node;
+- netlist: capacitors read from the extracted netlist, with the corner's MIM
+  value from an AC run;
+- RTL: the controller in Icarus, which no analog corner bears on.
+
+| row | limit | tt | ss_cold | ff_hot | source | run | status |
+|---|---|---|---|---|---|---|---|
+| dac_rollover_dnl, worst of 31 rollovers | <= 0.5 LSB | 0.050 | 0.092 | 0.070 | extracted | T | met |
+| dac_rollover_dnl_stretch | <= 0.25 LSB | 0.050 | 0.092 | 0.070 | extracted | T | met (stretch) |
+| dac_mismatch_yield, 40 mismatch runs | >= 38 of 40 | | 40 of 40 | | extracted | CI | met |
+| comp_resolve, 0.9 mV to a valid decision | <= 20 ns | | 0.81 ns | | schematic | T | met |
+| comp_offset, sigma of 40 mismatch runs | <= 5 mV | | 3.19 mV | | schematic | CI | met |
+| convert_typical, eight DC levels at 1 MS/s, endpoint error | <= 1.5 LSB | 0.11 | | | extracted | T | met |
+| convert, the same at every corner | <= 1.5 LSB | 0.11 | 0.11 | 0.11 | extracted | T | met |
+| power, VDDA, VREF and VCM at 1 MS/s | <= 0.4 mW | 0.137 mW | (0.081 mW) | (0.222 mW) | extracted | T | met |
+| bias_startup, after a 1 us supply ramp | <= 5 us | 0.00 us | 0.04 us | 0.00 us | schematic | T | met |
+| enob, 4096-point sine 0.5 dB below full scale | >= 9.0 bits | 9.80 | 9.83 | 9.72 | model | M | met |
+| sfdr, the same sine | >= 66 dB | 83.3 dB | 83.5 dB | 83.5 dB | model | M | met (stretch) |
+| model_agreement, worst rollover DNL difference | <= 0.2 LSB | 0.007 | 0.010 | 0.007 | model against extracted | M | met |
+| logic_bench, conversions unlike the reference | 0 | 0 | | | RTL | L | met |
+| logic_reset, unknown output bits after reset | 0 | 0 | | | RTL | L | met |
+| logic_slack_slow, routed controller, slow corner, 5 % derate | >= 0 ns | not yet measured | | | flow | none | pending |
+| logic_slack_fast, routed controller, fast corner, 5 % derate | >= 0 ns | not yet measured | | | flow | none | pending |
+| logic_route, detailed-route DRC and antenna violations | 0 | not yet measured | | | flow | none | pending |
+| cdac_rollover_dnl, drawn cell alone (signoff/cdac.toml) | <= 0.5 LSB | not run | 0.091 | not run | extracted | CI | met |
+| reset_top, top distance from VCM at the sampling instant | <= 0.1 mV | | 1.3e-6 mV | | extracted | T | met |
+| reset_mid, mid distance from ground at the sampling instant | <= 0.1 mV | | 2.5e-10 mV | | extracted | T | met |
+| tg_tau, input gate time constant at 1.62 V | <= 30 ns | 3.0 ns | 4.1 ns | 2.5 ns | extracted load | T | met |
+| dac_step, top error at the comp_clk edge | <= 0.25 LSB | | 0.0011 | | extracted | T | met |
+| d5_weight, AC weight of d5 against the LSB sub-array | <= 0.2 LSB | 0.025 | 0.074 | 0.036 | extracted | T | met |
+| top_low, lowest top plate voltage in conversion | >= -0.3 V | -0.103 V | -0.179 V | -0.097 V | extracted | T | met |
+| top_high, highest top plate voltage in conversion | <= 1.9 V | 0.981 V | 1.044 V | 0.961 V | extracted | T | met |
+| bridge_top_lsb_coupling, top to one LSB plate net | <= 0.08 fF | 0 | 0 | 0 | netlist | T | met |
+| bridge_msb_excess, MSB group top coupling out of proportion | <= 0.05 fF | 0.049 | 0.049 | 0.049 | netlist | T | met |
+| bridge_step_typical, predicted rollover step | <= 0.02 LSB | 0.007 | | | netlist | T | met |
+| bridge_step_extremes, predicted rollover step | <= 0.105 LSB | | 0.054 | 0.056 | netlist | T | met |
+
+The three flow rows wait for the controller to go through the kit's OpenROAD
+flow at its slow and fast corners, and stand in signoff/pending until then.
+Every other row is met. The eight converter codes are the ideal ones at all
+three corners, so the 0.11 LSB is the quantisation of the chosen levels. The
+comparator noise inside the ENOB rows is an estimate from .noise of the
+preamplifier into the StrongARM input. ngspice has no periodic noise analysis,
+and the StrongARM's own regeneration noise is left out.
+
+### Runs
+
+| run | command | commit | corners |
+|---|---|---|---|
+| T | `signoff sim signoff/embis.toml BENCH --corner CORNER -j 1 --samples 0 --out build/ds/BENCH_CORNER`, BENCH one of dac, adc, bias, tg, weight, bridge | e143074 | tt, ss_cold, ff_hot, one run each |
+| T | the same for reset, step and comp | e143074 | ss_cold |
+| M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | e143074 | tt, ss_cold, ff_hot, one run each |
+| L | `signoff sim signoff/embis.toml sar_tb -j 1 --out build/ds/sar_tb` | e143074 | none |
+| CI | `signoff run signoff/embis.toml` and `signoff run signoff/cdac.toml` from .ci/run, the figures of README.md | 0a77f84, repeated on 56c88c9 | ss_cold, the worst corner of each row |
+
+`--samples 0` leaves out the mismatch rows, so dac_mismatch_yield and
+comp_offset are the CI figures. The circuit (spice/ and layout/cdac.py) and
+the comp_offset and dac decks are unchanged between 56c88c9 and e143074. The
+drawn cell's own row was not rerun, and the CI run reports only its worst
+corner. `--corner` judges every row of a bench at the corner given, so the
+bridge runs report bridge_step_typical as missed at ss_cold and ff_hot. Only
+the corners of each row are given in the table.
+
+## Other figures
+
+These are printed by the same runs but are held by no row.
+
+| figure | tt | ss_cold | ff_hot | source | run |
+|---|---|---|---|---|---|
+| SINAD of the ENOB sine | 60.7 dB | 60.9 dB | 60.3 dB | model | M |
+| static DNL, worst code | 0.051 LSB | 0.092 LSB | 0.062 LSB | model | M |
+| static INL, worst code, endpoint | 0.038 LSB | 0.069 LSB | 0.053 LSB | model | M |
+| gain error | -0.001 % | 0.004 % | -0.007 % | model | M |
+| offset | -0.025 LSB | -0.046 LSB | 0.003 LSB | model | M |
+| comparator input noise (.noise estimate) | 198 uV | 165 uV | 245 uV | schematic | M |
+| kT/C of both top nodes, differential | 66 uV | 55 uV | 78 uV | model | M |
+| top node capacitance, one side | 1886 fF | 2156 fF | 1646 fF | netlist | M |
+| preamplifier tail current | 61 uA | 38 uA | 91 uA | schematic | T (bias) |
+
+The model's static figures hold no noise and no mismatch. Capacitor mismatch
+is covered by the 40 transistor runs of dac_mismatch_yield and by
+`make montecarlo`.
+
+## Plots
+
+The plots are made by `make datasheet`, which runs the M set and the
+comparator sweep below, then benches/datasheet.py. The script rebuilds the
+model of each corner from its model.json, checks that it gives the rollover
+DNL, ENOB and SFDR that the run printed, and stops on any missing run or
+figure.
+
+![Static DNL and INL of the model at tt](datasheet_linearity.png)
+
+Static DNL and INL of the model at tt from the transitions of the rebuilt
+converter, without noise or mismatch (run M at tt). The spikes at the major
+transitions come from the top coupling of the MSB groups that is out of
+proportion to their units (0.049 fF at most), which no bridge can remove.
+Without it every rollover would read the bridge step of -0.007 LSB.
+
+![Spectrum of the model at ff_hot](datasheet_spectrum.png)
+
+Spectrum of the 4096-point sine of the enob row at ff_hot, the corner of the
+lowest ENOB (run M at ff_hot, model with noise). The sine has 401 cycles and
+lies 0.5 dB below full scale, and no window is applied.
+
+![Rollover DNL at the three corners](datasheet_rollover.png)
+
+Rollover DNL of the 31 rollovers at each corner, the model as lines and the
+transistor DAC on the extracted array as circles (run M, which holds both
+lists). The shift of about -0.05 LSB at ss_cold and +0.06 LSB at ff_hot is
+the drift of C0 against the fixed wiring, and the bridge is centred between
+the two.
+
+![Comparator resolve time at ss_cold](datasheet_comparator.png)
+
+Resolve time of the comparator at ss_cold against the top-plate difference at
+the clock edge, from clock to a valid decision, the worse of both polarities,
+each after a large decision of the other sign (schematic). It was made by
+`signoff sim signoff/embis.toml comp --corner ss_cold -j 1 --at
+vsmall=0.01m,0.02m,0.05m,0.1m,0.2m,0.45m,1m,2m,5m,10m,50m --out
+build/datasheet/comp_sweep` on commit e143074. The deck scales its plate step
+for 0.9 mV alone, so only that level is scaled and its resolve_ns is the row's
+figure. At the other levels the plate step is left unscaled, the deck prints
+resolve_ns as failed, and the plot takes the rise and fall delays, which the
+deck measures whenever all four decisions are right, against the top
+difference read with the latch held in reset.
+
+The smallest level plotted, 18 uV, resolves in 1.11 ns. An earlier run of the
+same command with vsmall=0.005m added (out folder build/ds/comp_ss_cold) put
+9 uV on top, and there both small trials repeated the previous decision. The
+9 uV run and the two lowest points (18 uV and 37 uV) lie below the simulator's
+relative tolerance on the top plates (reltol 1e-4 of 0.45 V, about 45 uV), so
+they show the simulated circuit rather than a property of the comparator. Below about 0.2 mV the
+comparator's own noise (165 uV rms at ss_cold, .noise estimate) decides the
+outcome in any case.
