@@ -55,7 +55,7 @@ bench that has the kit buffers or the comparator.
 | model against the transistor DAC, rollover DNL | 0.2 LSB | 0.010 LSB | ss_cold | extracted |
 | SAR testbench, conversions unlike the reference | 0 | 0 | RTL | none |
 | SAR reset test, unknown output bits | 0 | 0 | RTL | none |
-| SAR flow, slack at the slow and fast corners, route violations | 0 ns, 0 ns, 0 | not yet measured | flow corners | none |
+| SAR flow, slack at the slow and fast corners, route violations | 0 ns, 0 ns, 0 | 0.495 ns, 0.203 ns, 0 | flow corners | none |
 | top reset error at the sampling instant | 0.1 mV | 1.3e-6 mV | ss_cold | extracted |
 | mid reset error at the sampling instant | 0.1 mV | 2.5e-10 mV | ss_cold | extracted |
 | input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 4.1 ns | ss_cold | extracted load |
@@ -98,7 +98,9 @@ verdict of signoff/embis.toml is SIGNOFF OPEN.
 | spice/embis_adc.spice | both DAC sides, comparator, bias and the kit buffers that drive the DAC controls |
 | rtl/sar_ctrl.sv | SAR controller with continuous and single-conversion modes (doc/sar_logic.md); rtl/sar_cosim.sv wraps it for ngspice's d_cosim in continuous mode |
 | tests/sar_tb.sv | self-checking testbench and reset test of the controller in Icarus, run by benches/sar_tb.py (`make sar_tb`) |
-| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), and the bridge sizing from a netlist's capacitors (bridge.py) |
+| flow/ | the controller through the kit's stock OpenROAD flow on sky130hd (config.mk, constraint.sdc) and its timing at one corner at a time, run by flow/sar_flow.py (`make flow`) |
+| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py) and ngspice runs of the command benches (ngspice.py) |
+| benches/model.py | the model bench: MIM and comparator .noise runs, the transistor DAC on the extraction, and the model's ENOB, SFDR and agreement |
 
 The converter benches run the SAR logic in Icarus through d_cosim, behind kit
 sky130_fd_sc_hd buffers simulated as transistors. Every other part is
@@ -123,12 +125,16 @@ make bridge  # bridge bench at ss_cold and ff_hot, and the centred bridge MIM
 
 `make test` is the command that CI runs (.ci/run). `make crossings` runs the
 shortest bench of each block at four extra corners outside CI
-(doc/crossings.md). `make datasheet` runs the model bench at each corner and a
+(doc/crossings.md). `make montecarlo` compares the model over MIM mismatch
+with the 40 transistor runs of the dac bench, and `make benchmark` times the
+model against the transistor converter (doc/model.md). `make sar_tb` and
+`make flow` run the SAR logic's testbench and its OpenROAD flow alone. `make datasheet` runs the model bench at each corner and a
 comparator sweep at ss_cold, then draws the plots of doc/datasheet.md with
 benches/datasheet.py. One bench at one corner is
 run with `signoff sim signoff/embis.toml BENCH --corner tt`.
 
 Python 3 with numpy, scipy, pytest and klayout (and matplotlib for
 `make datasheet`), ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under
+bridge (ivlng), Icarus Verilog, Magic, netgen, KLayout, OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, Yosys and the SKY130 PDK under
 $PDK_ROOT are needed.

@@ -18,8 +18,9 @@ Embis comes as two parts that the integrator joins:
   sky130_fd_sc_hd.
 
 Of the core, only the DAC side (cdac) is drawn. The comparator, bias,
-decoders and buffers exist as schematics, and the controller has not been
-through the OpenROAD flow yet.
+decoders and buffers exist as schematics. The controller has been placed and
+routed by the kit's stock OpenROAD flow (202 cells, 71 um x 71 um), but its
+layout is not joined to the core.
 
 ## Block diagram
 
@@ -149,7 +150,9 @@ there for reference only. The source of a figure is one of:
   estimate and kT/C of the top node;
 - netlist: capacitors read from the extracted netlist, with the corner's MIM
   value from an AC run;
-- RTL: the controller in Icarus, which no analog corner bears on.
+- RTL: the controller in Icarus, which no analog corner bears on;
+- flow: the controller routed by OpenROAD and timed at the kit's slow and
+  fast Liberty corners, which the tt column holds.
 
 | row | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
@@ -167,9 +170,9 @@ there for reference only. The source of a figure is one of:
 | model_agreement, worst rollover DNL difference | <= 0.2 LSB | 0.007 | 0.010 | 0.007 | model against extracted | M | met |
 | logic_bench, conversions unlike the reference | 0 | 0 | | | RTL | L | met |
 | logic_reset, unknown output bits after reset | 0 | 0 | | | RTL | L | met |
-| logic_slack_slow, routed controller, slow corner, 5 % derate | >= 0 ns | not yet measured | | | flow | none | pending |
-| logic_slack_fast, routed controller, fast corner, 5 % derate | >= 0 ns | not yet measured | | | flow | none | pending |
-| logic_route, detailed-route DRC and antenna violations | 0 | not yet measured | | | flow | none | pending |
+| logic_slack_slow, routed controller, ss_n40C_1v60 with max RC, 5 % derate | >= 0 ns | 0.495 ns | | | flow | F | met |
+| logic_slack_fast, routed controller, ff_100C_1v95 with min RC, 5 % derate | >= 0 ns | 0.203 ns | | | flow | F | met |
+| logic_route, detailed-route DRC and antenna violations | 0 | 0 | | | flow | F | met |
 | cdac_rollover_dnl, drawn cell alone (signoff/cdac.toml) | <= 0.5 LSB | not run | 0.091 | not run | extracted | CI | met |
 | reset_top, top distance from VCM at the sampling instant | <= 0.1 mV | | 1.3e-6 mV | | extracted | T | met |
 | reset_mid, mid distance from ground at the sampling instant | <= 0.1 mV | | 2.5e-10 mV | | extracted | T | met |
@@ -183,9 +186,9 @@ there for reference only. The source of a figure is one of:
 | bridge_step_typical, predicted rollover step | <= 0.02 LSB | 0.007 | | | netlist | T | met |
 | bridge_step_extremes, predicted rollover step | <= 0.105 LSB | | 0.054 | 0.056 | netlist | T | met |
 
-The three flow rows wait for the controller to go through the kit's OpenROAD
-flow at its slow and fast corners, and stand in signoff/pending until then.
-Every other row is met. The eight converter codes are the ideal ones at all
+Every row is met. The worst slack at both flow corners is the removal check
+of rst_n, and setup leaves 3.09 ns at the slow corner and 4.49 ns at the fast
+one (doc/sar_logic.md). The eight converter codes are the ideal ones at all
 three corners, so the 0.11 LSB is the quantisation of the chosen levels. The
 comparator noise inside the ENOB rows is an estimate from .noise of the
 preamplifier into the StrongARM input. ngspice has no periodic noise analysis,
@@ -199,6 +202,7 @@ and the StrongARM's own regeneration noise is left out.
 | T | the same for reset, step and comp | e143074 | ss_cold |
 | M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | e143074 | tt, ss_cold, ff_hot, one run each |
 | L | `signoff sim signoff/embis.toml sar_tb -j 1 --out build/ds/sar_tb` | e143074 | none |
+| F | `signoff sim signoff/embis.toml sar_flow --out build/flow_sim` | 42056f4 | none, the flow's own slow and fast corners |
 | CI | `signoff run signoff/embis.toml` and `signoff run signoff/cdac.toml` from .ci/run, the figures of README.md | 0a77f84, repeated on 56c88c9 | ss_cold, the worst corner of each row |
 
 `--samples 0` leaves out the mismatch rows, so dac_mismatch_yield and
