@@ -1,7 +1,3 @@
-"""Plots of doc/datasheet.md from the model runs at each corner and the comparator sweep at ss_cold.
-
-Usage: python3 benches/datasheet.py RUNS_FOLDER PLOT_FOLDER
-"""
 import importlib.util
 import json
 import math
