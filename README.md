@@ -29,16 +29,16 @@ targets of the slow-cold and fast-hot corners (doc/bridge.md).
 
 ## Results
 
-The figures below, except the model and SAR rows, come from the `signoff run`
-of .ci/run on commit 0a77f84, and a second .ci/run on commit 56c88c9 (later
-documents, tests and make targets outside CI) printed the same figures. They are taken at the corners of the
-limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high
-R and C) and ff_hot (1.98 V, 85 C, low R and C). The worst corner is named.
-The DAC array in every bench is the extracted layout of layout/cdac.py
-(capacitance only), and the comparator, bias, decoders and kit buffers are
-their schematics. signoff's table marks a row "on the schematic" whenever any
-cell of its bench is simulated from its SPICE netlist, which is true of every
-bench that has the kit buffers or the comparator.
+The figures below come from the `signoff run` of .ci/run on commit 67fb4c7,
+which printed the same figures as the earlier runs of each bench named in the
+datasheet. They are taken at the corners of the limits file: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The worst corner is named. The DAC array in every bench is the extracted
+layout of layout/cdac.py (capacitance only), and the comparator, bias,
+decoders and kit buffers are their schematics. signoff's table marks a row
+"on the schematic" whenever any cell of its bench is simulated from its SPICE
+netlist, which is true of every bench that has the kit buffers or the
+comparator.
 
 | row | limit | worst | where | DAC |
 |---|---|---|---|---|
@@ -72,14 +72,10 @@ The rows below the SAR flow are the project's own, for the design review finding
 (doc/design_review.rst). The drawn cell passes KLayout's and Magic's DRC and
 netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The bridge
 figures before and after its resize are in doc/bridge.md, and the runs at the
-four crossings of the corners are in doc/crossings.md. The model rows and
-the SAR testbench rows are not yet from a CI run. They were printed by
-`signoff sim signoff/embis.toml model --corner CORNER` at each corner and by
-`signoff sim signoff/embis.toml sar_tb`, on commit e143074, and the datasheet
-names each run. The model's comparator noise is a .noise estimate. The SAR
-logic's flow rows are not measured yet, because the OpenROAD flow script is
-not written. signoff/pending lists them with every part not built yet, and the
-verdict of signoff/embis.toml is SIGNOFF OPEN.
+four crossings of the corners are in doc/crossings.md. The model's comparator
+noise is a .noise estimate (doc/model.md). The four planted faults
+(tests/faults) are each caught by their row, every row is met, signoff/pending
+lists nothing, and the verdict of signoff/embis.toml is SIGNOFF PASS.
 
 ## Blocks
 

@@ -173,7 +173,7 @@ there for reference only. The source of a figure is one of:
 | logic_slack_slow, routed controller, ss_n40C_1v60 with max RC, 5 % derate | >= 0 ns | 0.495 ns | | | flow | F | met |
 | logic_slack_fast, routed controller, ff_100C_1v95 with min RC, 5 % derate | >= 0 ns | 0.203 ns | | | flow | F | met |
 | logic_route, detailed-route DRC and antenna violations | 0 | 0 | | | flow | F | met |
-| cdac_rollover_dnl, drawn cell alone (signoff/cdac.toml) | <= 0.5 LSB | not run | 0.091 | not run | extracted | CI | met |
+| cdac_rollover_dnl, drawn cell alone (signoff/cdac.toml) | <= 0.5 LSB | 0.049 | 0.091 | 0.069 | extracted | CI | met |
 | reset_top, top distance from VCM at the sampling instant | <= 0.1 mV | | 1.3e-6 mV | | extracted | T | met |
 | reset_mid, mid distance from ground at the sampling instant | <= 0.1 mV | | 2.5e-10 mV | | extracted | T | met |
 | tg_tau, input gate time constant at 1.62 V | <= 30 ns | 3.0 ns | 4.1 ns | 2.5 ns | extracted load | T | met |
@@ -203,13 +203,12 @@ and the StrongARM's own regeneration noise is left out.
 | M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | e143074 | tt, ss_cold, ff_hot, one run each |
 | L | `signoff sim signoff/embis.toml sar_tb -j 1 --out build/ds/sar_tb` | e143074 | none |
 | F | `signoff sim signoff/embis.toml sar_flow --out build/flow_sim` | 42056f4 | none, the flow's own slow and fast corners |
-| CI | `signoff run signoff/embis.toml` and `signoff run signoff/cdac.toml` from .ci/run, the figures of README.md | 0a77f84, repeated on 56c88c9 | ss_cold, the worst corner of each row |
+| CI | `signoff run signoff/embis.toml` and `signoff run signoff/cdac.toml` from .ci/run | 67fb4c7 | every corner of each row |
 
 `--samples 0` leaves out the mismatch rows, so dac_mismatch_yield and
-comp_offset are the CI figures. The circuit (spice/ and layout/cdac.py) and
-the comp_offset and dac decks are unchanged between 56c88c9 and e143074. The
-drawn cell's own row was not rerun, and the CI run reports only its worst
-corner. `--corner` judges every row of a bench at the corner given, so the
+comp_offset are the CI figures. The CI run on 67fb4c7 printed every figure of
+the table as the T, M, L and F runs did, and gives the drawn cell's own row
+at every corner. `--corner` judges every row of a bench at the corner given, so the
 bridge runs report bridge_step_typical as missed at ss_cold and ff_hot. Only
 the corners of each row are given in the table.
 
