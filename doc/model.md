@@ -70,7 +70,8 @@ coherent sine of 4096 points, 401 cycles, 0.5 dB below full scale, and
 dnl_agreement_lsb, the worst difference over the 31 rollovers between the
 model's DNL and the transistors'.
 
-Figures of `signoff sim signoff/embis.toml model --corner X` on commit 8afee40
+Figures of the model bench in the `signoff run` of .ci/run on commit 67fb4c7,
+the same as `signoff sim signoff/embis.toml model --corner X` printed before
 (extracted DAC, schematic comparator and bias):
 
 | figure | tt | ss_cold | ff_hot |
