@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from embis import model  # noqa: E402
 from embis.linearity import CODE_MAX  # noqa: E402
 from embis.readout import log_values  # noqa: E402
+from embis.spectrum import code_record  # noqa: E402
 
 USAGE = "usage: datasheet.py RUNS_FOLDER PLOT_FOLDER"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -92,14 +93,7 @@ def worst_corner(enob):
 
 def spectrum_dbfs(codes):
     """Amplitude of each bin in dB against a full-scale sine, DC removed, without a window."""
-    try:
-        record = np.asarray(codes, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError("codes are not numbers") from error
-    if record.ndim != 1 or record.size < 16:
-        raise ValueError("codes must be a list of 16 samples at least")
-    if not np.all(np.isfinite(record)):
-        raise ValueError("codes hold a value that is not finite")
+    record = code_record(codes)
     amplitude = 2 * np.abs(np.fft.rfft(record - record.mean())) / record.size
     if record.size % 2 == 0:
         amplitude[-1] /= 2

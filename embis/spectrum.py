@@ -15,12 +15,8 @@ def coherent_sine(points, cycles, amplitude, phase=0.0, offset=0.0):
 
 
 # SINE FIGURES
-def sine_figures(codes, cycles):
-    """(SINAD dB, ENOB bits, SFDR dB) of a coherent record without a window.
-
-    Every bin but DC and the signal counts as noise and distortion, and the
-    largest of them is the spur.
-    """
+def code_record(codes):
+    """The codes as a one-dimensional array of 16 finite samples at least."""
     try:
         record = np.asarray(codes, dtype=float)
     except (TypeError, ValueError) as error:
@@ -29,6 +25,16 @@ def sine_figures(codes, cycles):
         raise ValueError("codes must be a list of 16 samples at least")
     if not np.all(np.isfinite(record)):
         raise ValueError("codes hold a value that is not finite")
+    return record
+
+
+def sine_figures(codes, cycles):
+    """(SINAD dB, ENOB bits, SFDR dB) of a coherent record without a window.
+
+    Every bin but DC and the signal counts as noise and distortion, and the
+    largest of them is the spur.
+    """
+    record = code_record(codes)
     if not 1 <= cycles < record.size / 2:
         raise ValueError(f"bin {cycles} is outside the spectrum")
 
