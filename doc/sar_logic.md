@@ -70,8 +70,8 @@ power-up reset is taken in single mode, so an output that depends on a state
 the reset leaves unknown shows up before continuous mode can clear it. Note
 that Icarus treats an unknown if condition as false, so an unreset internal
 register that only gates a count (such as the request flag) stays hidden at
-RTL. The gate-level simulation of the OpenROAD netlist is where such a slip
-would show.
+RTL. A gate-level simulation of the OpenROAD netlist would show such a slip,
+and it is not run.
 
 `make sar_tb`, or `signoff sim signoff/embis.toml sar_tb`, runs the bench
 through benches/sar_tb.py, which prints both figures, or 999999 for both when
