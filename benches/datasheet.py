@@ -147,9 +147,7 @@ def plot_linearity(pyplot, converter, path, corner):
 
 
 def plot_spectrum(pyplot, bench, converter, figures, path, corner):
-    amplitude = converter.vref * 10 ** (-bench.BACKOFF_DB / 20)
-    codes = converter.convert(bench.coherent_sine(bench.POINTS, bench.CYCLES, amplitude, phase=0.1),
-                              rng=np.random.default_rng(bench.SEED))
+    codes = bench.sine_codes(converter)
     _, enob, sfdr = bench.sine_figures(codes, bench.CYCLES)
     if abs(enob - figures["enob_bits"]) > 2e-3 or abs(sfdr - figures["sfdr_db"]) > 0.02:
         raise RunError(f"model at {corner}: rebuilt sine gives {enob:.3f} bits and {sfdr:.2f} dB against "

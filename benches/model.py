@@ -117,11 +117,15 @@ def agreement(model_dnl, transistor_dnl):
     return float(difference[worst]), worst + 1
 
 
-def sine_test(converter_model, seed=SEED):
+def sine_codes(converter_model, seed=SEED):
+    """Codes of the coherent sine record, with noise."""
     amplitude = converter_model.vref * 10 ** (-BACKOFF_DB / 20)
-    codes = converter_model.convert(coherent_sine(POINTS, CYCLES, amplitude, phase=0.1),
-                                    rng=np.random.default_rng(seed))
-    return sine_figures(codes, CYCLES)
+    return converter_model.convert(coherent_sine(POINTS, CYCLES, amplitude, phase=0.1),
+                                   rng=np.random.default_rng(seed))
+
+
+def sine_test(converter_model, seed=SEED):
+    return sine_figures(sine_codes(converter_model, seed), CYCLES)
 
 
 def main():

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from embis.bridge import LSB_GROUPS, LSB_UNITS, MID, MSB_GROUPS, TOP, analyse
+from embis.bridge import LSB_GROUPS, MID, MSB_GROUPS, TOP, analyse
 from embis.linearity import CODE_MAX, LSB, dnl_inl, rollover_dnl
 
 BOLTZMANN = 1.380649e-23
@@ -117,10 +117,11 @@ def from_netlist(array, mim, comparator_ff=0.0):
     if len(unit_shapes) != 1:
         raise ValueError(f"the units are not one shape: {sorted(unit_shapes)}")
     c0 = mim.capacitance(*unit_shapes.pop())
-    bridge_mim = sum(mim.capacitance(w, l) for w, l in array.units(MID, TOP))
 
-    across_msb = sum(array.coupling(TOP, plate) for plate in MSB_GROUPS) / sum(MSB_GROUPS.values())
-    across_lsb = sum(array.coupling(MID, plate) for plate in LSB_GROUPS) / sum(LSB_GROUPS.values())
+    # With one unit shape, C0M' and C0L' of the bridge figures are c0 plus the
+    # mean parasitic across a unit.
+    across_msb = figures.c0m - c0
+    across_lsb = figures.c0l - c0
     on_top = {net for pair in [*array.parasitic, *array.mims] if TOP in pair for net in pair}
     # The driver gates and samp move top by a few uV at most, so they count as held.
     fixed_top = on_top - set(MSB_GROUPS) - set(LSB_GROUPS) - {TOP, MID}
@@ -130,9 +131,9 @@ def from_netlist(array, mim, comparator_ff=0.0):
         c0=c0,
         chi_m=across_msb / c0,
         chi_l=across_lsb / c0,
-        cb_mim=bridge_mim,
-        cb_parasitic=array.coupling(MID, TOP),
-        cpl=figures.c_l - LSB_UNITS * (c0 + across_lsb) - sum(mid_msb.values()),
+        cb_mim=figures.cb - figures.cb_parasitic,
+        cb_parasitic=figures.cb_parasitic,
+        cpl=figures.cpl - sum(mid_msb.values()),
         cpt=sum(array.coupling(TOP, net) for net in fixed_top) + comparator_ff,
         msb_excess={plate: array.coupling(TOP, plate) - units * across_msb
                     for plate, units in MSB_GROUPS.items()},
