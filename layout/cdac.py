@@ -213,6 +213,8 @@ def draw_buses(cell, strips, order, risers):
         for x, tab_y in strips.get(group, []):
             cell.box(MET2, x - 0.25, bus_y - 0.2, x + 0.25, tab_y + 0.185)
             cell.square(VIA1, x, bus_y, 0.15)
+        if group != "t":
+            cell.label(MET1, f"plate{group}", min(xs), bus_y)
         riser = risers[group]
         cell.square(VIA1, riser, bus_y, 0.15)
         cell.box(MET2, riser - 0.2, bus_y - 0.2, riser + 0.2, bus_y + 0.2)
