@@ -7,7 +7,7 @@ from embis.bridge import analyse, read_cdac, size_mim  # noqa: E402
 from embis.ngspice import mim_fit  # noqa: E402
 
 FAIL = 99.0
-ROW_FIGURES = ("top_lsb_coupling_ff", "msb_excess_coupling_ff", "step_abs_lsb")
+ROW_FIGURES = ("top_lsb_total_ff", "msb_excess_coupling_ff", "step_abs_lsb")
 
 
 def main():
@@ -38,8 +38,10 @@ def main():
     print(f"cb_parasitic_ff = {result.cb_parasitic:.4f}")
     print(f"cb_target_ff = {result.cb_target:.4f}")
     print(f"top_lsb_coupling_ff = {result.top_lsb[0]:.4f}")
-    print(f"msb_excess_coupling_ff = {abs(result.msb_excess[0]):.4f}")
+    worst_excess = max(abs(result.msb_excess[0]), abs(result.rollover_excess[0]))
+    print(f"msb_excess_coupling_ff = {worst_excess:.4f}")
     print(f"msb_excess_signed_ff = {result.msb_excess[0]:.4f}")
+    print(f"msb_rollover_excess_signed_ff = {result.rollover_excess[0]:.4f}")
     print(f"step_lsb = {result.step:.5f}")
     print(f"step_abs_lsb = {abs(result.step):.5f}")
     print(f"top_lsb_total_ff = {result.top_lsb_total:.5f}")
@@ -50,7 +52,8 @@ def main():
     print(f"target_w_um = {target_w:.3f}")
     print(f"target_l_um = {target_l:.3f}")
     print(f"largest top coupling to an LSB plate on {result.top_lsb[1]}, "
-          f"largest MSB excess on {result.msb_excess[1]}")
+          f"largest MSB excess on {result.msb_excess[1]}, "
+          f"largest at a major rollover on {result.rollover_excess[1]}")
     return 0
 
 

@@ -299,6 +299,7 @@ class Bridge:
     top_lsb: tuple  # (fF, net), largest
     msb_excess: tuple  # (signed fF, net), largest magnitude
     step: float
+    rollover_excess: tuple = (0.0, "")  # (signed fF, groups), largest magnitude over the major rollovers
 
     def step_with(self, cb):
         return rollover_step(self.c0m, self.c0l, self.c_l, cb, self.top_lsb_total)
@@ -353,6 +354,11 @@ def analyse(array, mim):
 
     top_lsb = {plate: array.coupling(TOP, plate) for plate in LSB_GROUPS}
     excess = {plate: top_msb[plate] - count * across_msb for plate, count in MSB_GROUPS.items()}
+    rollovers = {}
+    switched = [plate for plate in MSB_GROUPS if plate != "platex"]
+    for index, plate in enumerate(switched[:-1]):
+        below = switched[index + 1:]
+        rollovers[f"{plate} against {'+'.join(below)}"] = excess[plate] - sum(excess[net] for net in below)
     top_lsb_total = sum(top_lsb.values())
 
     return Bridge(
@@ -370,6 +376,7 @@ def analyse(array, mim):
         top_lsb=_largest(top_lsb),
         msb_excess=_largest(excess),
         step=rollover_step(c0m, c0l, c_l, cb, top_lsb_total),
+        rollover_excess=_largest(rollovers),
     )
 
 

@@ -86,6 +86,9 @@ def test_known_netlist():
     assert result.top_lsb_total == pytest.approx(0.10, abs=1e-12)
     assert result.top_lsb[1] == "plate2" and result.top_lsb[0] == pytest.approx(0.05, abs=1e-12)
     assert result.msb_excess[1] == "plate5" and result.msb_excess[0] == pytest.approx(0.5, abs=1e-12)
+    # plate9 turning on as plate8 to plate5 turn off: -0.1 - (0 + 0 + 0 + 0.5)
+    assert result.rollover_excess[1] == "plate9 against plate8+plate7+plate6+plate5"
+    assert result.rollover_excess[0] == pytest.approx(-0.6, abs=1e-12)
     expected = network_rollover(51.0, 50.5, 1624.0, 51.8, 0.10)
     assert result.step == pytest.approx(expected, abs=1e-9)
     assert result.step == pytest.approx(0.57455, abs=1e-5)
@@ -104,6 +107,21 @@ def test_largest_excess_negative_and_after_the_runner_up():
     result = bridge.analyse(bridge.parse_cdac(text), FLAT_MIM)
     assert result.c0m == pytest.approx(51.0, abs=1e-9)
     assert result.msb_excess[1] == "plate5" and result.msb_excess[0] == pytest.approx(-0.5, abs=1e-12)
+
+
+def test_rollover_excess_of_a_smaller_group():
+    # plate8 heavier by 0.4 fF and plate9 lighter by 0.4 fF: the rollover of plate8
+    # reads 0.4 - 0.5, that of plate9 -0.5 - (0.4 + 0.5) = -1.4.
+    text = TEXT.replace("C2 top plate8 8.0f", "C2 top plate8 8.4f").replace("C1 plate9 top 5.9fF", "C1 plate9 top 5.5fF")
+    result = bridge.analyse(bridge.parse_cdac(text), FLAT_MIM)
+    assert result.rollover_excess[1] == "plate9 against plate8+plate7+plate6+plate5"
+    assert result.rollover_excess[0] == pytest.approx(-1.4, abs=1e-12)
+    # The other order: plate8 heavier, plate9 as in the case, plate5 lighter.
+    text = (TEXT.replace("C2 top plate8 8.0f", "C2 top plate8 8.9f")
+            .replace("C5 top plate5 1.5f", "C5 top plate5 0.6f"))
+    result = bridge.analyse(bridge.parse_cdac(text), FLAT_MIM)
+    assert result.rollover_excess[1] == "plate8 against plate7+plate6+plate5"
+    assert result.rollover_excess[0] == pytest.approx(0.9 + 0.4, abs=1e-12)
 
 
 @pytest.mark.parametrize("new", ["l=5e+06u w=5e+06u", "l = 5u w = 5u", "w=5 l=5 m=1"])
@@ -245,7 +263,7 @@ def test_bench_fails_on_a_missing_netlist(tmp_path):
     code, values = run_bench(tmp_path, tmp_path / "missing.spice")
     assert code != 0
     assert float(values["step_abs_lsb"]) == 99.0
-    assert float(values["top_lsb_coupling_ff"]) == 99.0
+    assert float(values["top_lsb_total_ff"]) == 99.0
 
 
 def test_bench_fails_on_a_garbled_netlist(tmp_path):
