@@ -30,16 +30,16 @@ picture: layout
 	$(PYTHON) layout/picture.py build/cdac.gds doc/cdac_layout.png
 
 # BRIDGE CENTRING
-# The bridge bench at ss_cold and ff_hot on the extracted array, then the MIM
-# whose rollover steps at the two corners are equal and opposite. A missed row
+# The shielded bench at ss_cold (hrhc) and ff_hot (lrlc), then the MIM whose
+# rollover steps in those two extractions are equal and opposite. A missed row
 # ends signoff sim with an error, so only a missing log stops the target. Each
 # corner runs in its own folder, which signoff empties first.
 bridge: layout
 	for corner in ss_cold ff_hot; do \
-	    $(SIGNOFF) sim signoff/embis.toml bridge --corner $$corner --out build/bridge/$$corner || :; \
+	    $(SIGNOFF) sim signoff/embis.toml shielded --corner $$corner --out build/bridge/$$corner || :; \
 	done
-	$(PYTHON) benches/bridge_centre.py build/bridge/ss_cold/spec/bridge/ss_cold/command.log \
-	    build/bridge/ff_hot/spec/bridge/ff_hot/command.log
+	$(PYTHON) scripts/bridge_centre.py build/bridge/ss_cold/spec/shielded/ss_cold/command.log \
+	    build/bridge/ff_hot/spec/shielded/ff_hot/command.log
 
 # SIMULATION
 # One run of the whole converter at the typical corner, eight levels at 1 MS/s

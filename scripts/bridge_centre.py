@@ -1,6 +1,6 @@
-"""Bridge MIM centred between two corners, from the logs of the bridge bench at each.
+"""Bridge MIM centred between two corners, from the logs of the shielded bench at each.
 
-Usage: python3 benches/bridge_centre.py SS_COLD_LOG FF_HOT_LOG
+Usage: python3 scripts/bridge_centre.py SS_COLD_LOG FF_HOT_LOG
 """
 import sys
 from pathlib import Path
@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from embis.bridge import Bridge, Mim, centred_bridge  # noqa: E402
 from embis.readout import log_values  # noqa: E402
 
-NEEDED = ("c0m_ff", "c0l_ff", "c_l_ff", "cb_parasitic_ff", "top_lsb_total_ff",
-          "mim_area_ff_um2", "mim_edge_ff_um", "mim_offset_ff")
+CORNER = "shielded_corner_"  # figures in the corner's wiring style
+NEEDED = tuple(CORNER + name for name in ("c0m_ff", "c0l_ff", "c_l_ff", "cb_parasitic_ff", "top_lsb_total_ff")) + (
+    "mim_area_ff_um2", "mim_edge_ff_um", "mim_offset_ff")
 
 
 def corner(path):
@@ -19,9 +20,9 @@ def corner(path):
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
     mim = Mim(values["mim_area_ff_um2"], values["mim_edge_ff_um"], values["mim_offset_ff"], {})
-    result = Bridge(unit=0.0, c0m=values["c0m_ff"], c0l=values["c0l_ff"], chi_m=0.0, chi_l=0.0,
-                    c_l=values["c_l_ff"], cpl=0.0, cb=0.0, cb_parasitic=values["cb_parasitic_ff"],
-                    cb_target=0.0, top_lsb_total=values["top_lsb_total_ff"], top_lsb=(0.0, ""),
+    result = Bridge(unit=0.0, c0m=values[CORNER + "c0m_ff"], c0l=values[CORNER + "c0l_ff"], chi_m=0.0, chi_l=0.0,
+                    c_l=values[CORNER + "c_l_ff"], cpl=0.0, cb=0.0, cb_parasitic=values[CORNER + "cb_parasitic_ff"],
+                    cb_target=0.0, top_lsb_total=values[CORNER + "top_lsb_total_ff"], top_lsb=(0.0, ""),
                     msb_excess=(0.0, ""), step=0.0)
     return result, mim
 
