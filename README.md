@@ -14,8 +14,9 @@ capacitance from the LSB-side node (mid) to the top plate from the
 split-array charge equations with the LSB-side parasitic CpL and the
 parasitic across each unit (chi), rather than from nominal units. Those
 parasitics are read from the extracted layout of the array (CpL = 17.8 fF and
-2.2 % across each unit at tt), and the bridge MIM is centred between the
-targets of the slow-cold and fast-hot corners (doc/bridge.md).
+2.2 % across each unit at tt in signoff's extraction, 17.1 fF and 0.3 % with
+the MIM planes extracted in their place), and the bridge MIM is centred
+between the targets of the slow-cold and fast-hot corners (doc/bridge.md).
 
 ![Drawn DAC side](doc/cdac_layout.png)
 
@@ -77,6 +78,12 @@ noise is a .noise estimate (doc/model.md). The four planted faults
 (tests/faults) are each caught by their row, every row is met, signoff/pending
 lists nothing, and the verdict of signoff/embis.toml is SIGNOFF PASS.
 
+Since that run the shielded bench extracts the array again with the MIM planes
+in their place and in the corner's wiring style, because signoff's pex does
+neither (the 'tool:' row of signoff/pending). Its three rows fail on the
+present layout, where every rollover steps by -0.217 LSB at tt in that
+extraction (doc/bridge.md).
+
 ## Blocks
 
 | file | content |
@@ -95,7 +102,7 @@ lists nothing, and the verdict of signoff/embis.toml is SIGNOFF PASS.
 | rtl/sar_ctrl.sv | SAR controller with continuous and single-conversion modes (doc/sar_logic.md); rtl/sar_cosim.sv wraps it for ngspice's d_cosim in continuous mode |
 | tests/sar_tb.sv | self-checking testbench and reset test of the controller in Icarus, run by benches/sar_tb.py (`make sar_tb`) |
 | flow/ | the controller through the kit's stock OpenROAD flow on sky130hd (config.mk, constraint.sdc) and its timing at one corner at a time, run by flow/sar_flow.py (`make flow`) |
-| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py) and ngspice runs of the command benches (ngspice.py) |
+| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the extraction with the MIM planes in their place (shielded.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py) and ngspice runs of the command benches (ngspice.py) |
 | benches/model.py | the model bench: MIM and comparator .noise runs, the transistor DAC on the extraction, and the model's ENOB, SFDR and agreement |
 
 The converter benches run the SAR logic in Icarus through d_cosim, behind kit
@@ -116,7 +123,7 @@ From a fresh clone:
 make layout  # draws build/cdac.gds
 make sim     # one conversion run at the typical corner (adc bench)
 make test    # pytest, then signoff run on signoff/cdac.toml and signoff/embis.toml
-make bridge  # bridge bench at ss_cold and ff_hot, and the centred bridge MIM
+make bridge  # shielded bench at ss_cold and ff_hot, and the centred bridge MIM
 ```
 
 `make test` is the command that CI runs (.ci/run). `make crossings` runs the
@@ -131,6 +138,6 @@ run with `signoff sim signoff/embis.toml BENCH --corner tt`.
 
 Python 3 with numpy, scipy, pytest and klayout (and matplotlib for
 `make datasheet`), ngspice 45 with its Icarus
-bridge (ivlng), Icarus Verilog, Magic, netgen, KLayout, OpenROAD with
+bridge (ivlng), Icarus Verilog, Magic, GNU patch, netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under $FLOW_HOME, Yosys and the SKY130 PDK under
 $PDK_ROOT are needed.

@@ -9,23 +9,67 @@ C0M' and C0L' are an MSB-side and an LSB-side unit, each with the parasitic
 between its own two nets, and C_L is everything on mid except the bridge (the 32
 LSB-side units and CpL). The drawn bridge is a single MIM whose width and length
 are written once, on the `xcb` line of spice/cdac.spice, and read by
-layout/cdac.py. The extraction adds 0.75 fF of wiring from mid to top beside it.
+layout/cdac.py. signoff's extraction adds 0.75 fF of wiring from mid to top
+beside it, most of which is the artefact described under Shielded extraction.
 
 ## Procedure
 
 1. Draw and extract the array (`make layout`, then any bench of
    signoff/embis.toml simulates build/extracted/cdac.spice).
-2. `make bridge` runs the bridge bench at ss_cold and ff_hot. The bench reads
-   the capacitors of the extracted netlist (embis/bridge.py), takes the MIM's
-   area, edge and offset terms from an AC run of four MIM shapes at the corner,
-   and prints the target. benches/bridge_centre.py then picks the MIM on the
-   5 nm grid whose rollover steps at the two corners are equal and opposite.
+2. `make bridge` runs the shielded bench (below) at ss_cold and ff_hot. The
+   bench reads the capacitors of each netlist (embis/bridge.py), takes the
+   MIM's area, edge and offset terms from an AC run of four MIM shapes at the
+   corner, and prints the target. scripts/bridge_centre.py then picks the MIM
+   on the 5 nm grid whose rollover steps in the hrhc extraction at ss_cold and
+   the lrlc extraction at ff_hot are equal and opposite.
 3. Write that size on the `xcb` line, redraw and extract again, and rerun the
-   bridge bench at every corner and the dac bench.
+   bridge and shielded benches at every corner and the dac bench.
 
-C0 follows the MIM corner while the wiring does not, so no single bridge is
-exact at both extremes. We centre it between them, which leaves the corner
-drift of the plan's rollover budget (0.085 LSB) at ss_cold and ff_hot.
+C0 and the wiring follow their corners in different proportions, so no single
+bridge is exact at both extremes. We centre it between them, which leaves the
+corner drift of the plan's rollover budget (0.085 LSB) at ss_cold and ff_hot.
+
+## Shielded extraction
+
+The kit's Magic technology file puts the MIM planes after metal5 in its plane
+order, so a capm shields nothing in extraction, and met4 drawn over a capm is
+extracted as coupling through it to the met3 plate below. signoff's pex uses
+that file, once, in the nominal style for every corner. The shielded bench
+(benches/shielded.py, embis/shielded.py) stands in for it on this point.
+
+In its run folder the bench applies layout/magic-planeorder.patch to a copy of
+the kit's file, which moves cap1 between metal3 and metal4 and cap2 between
+metal4 and metal5, and writes a magicrc that loads the copy. The patch is
+applied without fuzz, and the copy's plane order and all its other lines are
+checked against the kit's, so a changed kit file stops the bench. Magic then
+extracts build/cdac.gds, capacitance only (no resistance, ext2spice cthresh 0),
+in the nominal style and in the style of the corner's res and cap models:
+
+| corner | corner style |
+|---|---|
+| tt | ngspice() |
+| ss_cold | ngspice(hrhc) |
+| ff_hot | ngspice(lrlc) |
+
+From these two netlists and from signoff's extraction the bench prints the
+bridge figures with the corner's MIM fit, under the prefixes `stock_`,
+`shielded_nominal_` and `shielded_corner_`. They are CpL, chi, Cb, the
+target and the predicted step, with C0M', C0L', C_L, the wiring beside the
+bridge and the top-to-LSB coupling that the centring reads, and the MIM's
+area, edge and offset terms follow. When any step fails, both row figures are printed as 99
+and the bench ends with an error.
+
+| row | figure | limit | corners |
+|---|---|---|---|
+| shielded_step_typical | shielded_corner_step_abs_lsb | 0.02 LSB | tt |
+| shielded_step_extremes | shielded_corner_step_abs_lsb | 0.105 LSB | ss_cold, ff_hot |
+| shielded_agreement | step_difference_abs_lsb, stock against shielded nominal | 0.02 LSB | every corner |
+
+The agreement row compares the two extractions in the same nominal style,
+because signoff's is nominal at every corner. Note that the kit's file has no
+capacitance rule between a capm and the metal above it, so in the corrected
+order met4 over a capm couples to nothing. That is right for metal of the
+capm's own net, as the array draws it, and would read low for another net.
 
 ## Extracted figures
 
@@ -60,6 +104,38 @@ resized array (`make bridge`, extracted), the centring proposes 5.225 um x
 worst rollover DNL is larger than the predicted step, because it also holds the
 groups' uneven parasitics (about 0.03 LSB at midscale) and the junctions of the
 resets and drivers, which the bridge bench does not read.
+
+## Shielded figures
+
+The shielded bench was run with `signoff sim signoff/embis.toml shielded
+--corner CORNER` on the layout of commit 60c34b4, whose bridge is 5.230 um x
+5.035 um.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| CpL, stock (fF) | 17.80 | 17.80 | 17.80 |
+| CpL, shielded nominal (fF) | 17.08 | 17.08 | 17.08 |
+| CpL, shielded corner style (fF) | 17.08 | 20.31 | 14.17 |
+| chi, MSB side, stock | 0.0219 | 0.0190 | 0.0256 |
+| chi, MSB side, shielded nominal | 0.0029 | 0.0025 | 0.0033 |
+| chi, MSB side, shielded corner style | 0.0029 | 0.0037 | 0.0027 |
+| Cb beside the bridge MIM, stock and shielded nominal (fF) | 0.753, 0.074 | 0.753, 0.074 | 0.753, 0.074 |
+| Cb, stock and shielded corner style (fF) | 56.544, 55.865 | 65.218, 64.573 | 48.636, 47.943 |
+| Cb target, stock (fF) | 56.531 | 65.101 | 48.727 |
+| Cb target, shielded nominal (fF) | 55.464 | 64.035 | 47.660 |
+| Cb target, shielded corner style (fF) | 55.464 | 64.215 | 47.534 |
+| predicted step, stock | -0.007 LSB | -0.054 LSB | +0.056 LSB |
+| predicted step, shielded nominal | -0.217 LSB | -0.236 LSB | -0.187 LSB |
+| predicted step, shielded corner style | -0.217 LSB | -0.167 LSB | -0.258 LSB |
+| stock less shielded nominal step | 0.210 LSB | 0.183 LSB | 0.243 LSB |
+
+Every shielded row fails on this layout. Most of the parasitic across the units
+and beside the bridge is met4 over a capm of its own net, which the stock
+extraction couples to the plate below (doc/notes/extraction-mim-plane-order.md).
+`make bridge` on these figures proposes 5.865 um x 4.455 um (steps +0.032 LSB
+at ss_cold and -0.032 LSB at ff_hot). That size is not drawn, because the
+array is to be redrawn with met4 reaching every capm through one identical
+via3 pad, which moves these figures.
 
 ## Parallel parasitic of the units
 
