@@ -22,12 +22,19 @@ VIAS = {1: (VIA1, 0.15, (MET1, 0.16, 0.13), (MET2, 0.16, 0.13)),
 
 # ARRAY GEOMETRY
 UNIT = 5.0        # capm side of a unit
-PITCH = 7.2       # 2.2 um gaps keep a via2 tab 1.4 um from the next unit's capm
+PITCH = 7.2       # a 2.2 um channel holds one met4 line, or two aprons
 COLUMNS, ROWS = 10, 6
 ARRAY_Y = 27.0    # lowest dummy row
 BUS_Y = [25.0, 23.8, 22.6, 21.4, 20.2, 19.0]
 STRIP_OFFSETS = {1: [2.5], 2: [0.9, 4.1], 3: [0.9, 2.5, 4.1]}
-LSB_X = 84.0      # keeps every LSB plate strip 15 um from the bridge, which is top
+LSB_X = 12 * PITCH  # two columns between the rings, for the bridge and its dummies
+BRIDGE_COLUMN, BRIDGE_ROW = 11, 4
+LINE = 0.5        # met4 lines of top and mid
+REACH = (PITCH - UNIT - LINE) / 2  # a capm pad's met4 stub ends here, on the line
+APRON = 0.8       # plates reach into the row channels, 1.4 um short of the next capm
+RING_TOP = ARRAY_Y + (ROWS - 1) * PITCH + UNIT
+LINE_BOTTOM = ARRAY_Y + UNIT + (PITCH - UNIT) / 2  # top lines start below the first interior row
+BAR_Y = RING_TOP + 1.7  # top's via stack on the bar keeps its met3 1.34 um from the capm below
 
 # Common centroid on the 4 x 8 interior: each pair of places symmetric about
 # the centre belongs to one group.
@@ -79,9 +86,19 @@ class Cell:
         self.box(below, x - below_x, y - below_y, x + below_x, y + below_y)
         self.box(above, x - above_x, y - above_y, x + above_x, y + above_y)
 
-    def via3_cut(self, x, y):
-        self.square(VIA3, x, y, 0.2)
-        self.box(MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    def capm_pad(self, x, y, outward, landing=False):
+        """Two via3 cuts inside the capm edge centred on (x, y), with their met4 run out
+        to REACH beyond the edge. outward is the edge's normal. A landing adds two cuts
+        at the far end, onto the met3 beyond the capm."""
+        dx, dy = outward
+
+        def at(along, across):
+            return x + dx * along - dy * across, y + dy * along + dx * across
+
+        self.box(MET4, *at(-0.405, -0.365), *at(REACH, 0.365))
+        for along in [-0.24] + ([REACH - 0.165] if landing else []):
+            for across in (-0.2, 0.2):
+                self.square(VIA3, *at(along, across), 0.2)
 
     # CONTACT COLUMNS
     def contact_column(self, x, y1, y2):
@@ -131,43 +148,45 @@ def unit_origin(block_x, row, column):
     return block_x + column * PITCH, ARRAY_Y + row * PITCH
 
 
-def draw_block(cell, block_x, group_map, plate_net, spine_x, spine_bottom):
-    """One 4 x 8 block with its dummy ring. Returns {group: [strip x]}."""
+def dummy(cell, ux, uy, outward):
+    """Dummy unit on vss, its capm pad landing on its own met3 beyond the edge."""
+    cell.box(CAPM, ux, uy, ux + UNIT, uy + UNIT)
+    cell.box(MET3, ux - 0.14, uy - APRON, ux + UNIT + 0.14, uy + UNIT + APRON)
+    dx, dy = outward
+    cell.capm_pad(ux + UNIT / 2 * (1 + dx), uy + UNIT / 2 * (1 + dy), outward, landing=True)
+
+
+def channel_y(row):
+    """Centre of the channel above the given row."""
+    return ARRAY_Y + row * PITCH + UNIT + (PITCH - UNIT) / 2
+
+
+def draw_block(cell, block_x, group_map, net):
+    """One 4 x 8 block with its dummy ring. Returns {group: [strip x]}.
+
+    top meets its units from lines in the column channels, mid from lines in the
+    channels above rows 1 and 3, which main draws."""
     strips = {}
 
-    # dummy ring on one vss met3 frame
-    x1, y1 = block_x - 0.14, ARRAY_Y - 0.14
-    x2, y2 = block_x + (COLUMNS - 1) * PITCH + UNIT + 0.14, ARRAY_Y + (ROWS - 1) * PITCH + UNIT + 0.14
-    cell.box(MET3, x1, y1, x2, y1 + UNIT + 0.28)
-    cell.box(MET3, x1, y2 - UNIT - 0.28, x2, y2)
-    cell.box(MET3, x1, y1, x1 + UNIT + 0.28, y2)
-    cell.box(MET3, x2 - UNIT - 0.28, y1, x2, y2)
-    ring = ([(0, c) for c in range(COLUMNS)] + [(r, COLUMNS - 1) for r in range(1, ROWS)]
-            + [(ROWS - 1, c) for c in range(COLUMNS - 2, -1, -1)] + [(r, 0) for r in range(ROWS - 2, 0, -1)])
-    for row, column in ring:
-        ux, uy = unit_origin(block_x, row, column)
-        cell.box(CAPM, ux, uy, ux + UNIT, uy + UNIT)
-    for (row_a, col_a), (row_b, col_b) in zip(ring, ring[1:] + ring[:1]):
-        ax, ay = unit_origin(block_x, row_a, col_a)
-        bx, by = unit_origin(block_x, row_b, col_b)
-        if col_a == col_b:
-            x = ax + UNIT / 2
-            low, high = min(ay, by) + UNIT, max(ay, by)
-            cell.box(MET4, x - 0.5, low - 0.665, x + 0.5, high + 0.665)
-            for offset in (-0.3, 0.3):
-                cell.via3_cut(x + offset, low - 0.3)
-                cell.via3_cut(x + offset, high + 0.3)
-                cell.via3_cut(x + offset, (low + high) / 2)
-        else:
-            y = ay + UNIT / 2
-            low, high = min(ax, bx) + UNIT, max(ax, bx)
-            cell.box(MET4, low - 0.665, y - 0.5, high + 0.665, y + 0.5)
-            for offset in (-0.3, 0.3):
-                cell.via3_cut(low - 0.3, y + offset)
-                cell.via3_cut(high + 0.3, y + offset)
-                cell.via3_cut((low + high) / 2, y + offset)
+    # dummy ring on vss
+    # The side columns lie on one met3 strip each. The top and bottom rows are joined
+    # by a band outside them, so that no channel line crosses their met3.
+    x1 = block_x - 0.14
+    x2 = block_x + (COLUMNS - 1) * PITCH + UNIT + 0.14
+    for x in (x1, x2 - UNIT - 0.28):
+        cell.box(MET3, x, ARRAY_Y - 0.14, x + UNIT + 0.28, RING_TOP + 0.14)
+    cell.box(MET3, x1, ARRAY_Y - REACH, x2, ARRAY_Y)
+    cell.box(MET3, x1, RING_TOP, x2, RING_TOP + REACH)
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if 0 < row < ROWS - 1 and 0 < column < COLUMNS - 1:
+                continue
+            # side dummies land in channels that hold no mid line
+            dummy(cell, *unit_origin(block_x, row, column), (0, 1) if row in (2, 4, ROWS - 1) else (0, -1))
 
-    # interior units, each on a met3 plate of its own with a via2 tab below
+    # interior units
+    # Each plate reaches into the row channels above and below, so that the plate
+    # strips crossing a channel lie under met3 but for a 0.6 um slit.
     for index, text in enumerate(reversed(group_map)):
         row = index + 1
         for column_index, group in enumerate(text):
@@ -176,27 +195,30 @@ def draw_block(cell, block_x, group_map, plate_net, spine_x, spine_bottom):
             offset = STRIP_OFFSETS[len(present)][present.index(group)]
             ux, uy = unit_origin(block_x, row, column)
             cell.box(CAPM, ux, uy, ux + UNIT, uy + UNIT)
-            cell.box(MET3, ux - 0.14, uy - 0.14, ux + UNIT + 0.14, uy + UNIT + 0.14)
+            cell.box(MET3, ux - 0.14, uy - APRON, ux + UNIT + 0.14, uy + UNIT + APRON)
             strip_x = ux + offset
-            cell.box(MET3, strip_x - 0.25, uy - 0.6, strip_x + 0.25, uy)
             cell.via(2, strip_x, uy - 0.4)
             strips.setdefault(group, set()).add((strip_x, uy - 0.4))
-            for dx in (-0.2, 0.2):
-                for dy in (-0.2, 0.2):
-                    cell.via3_cut(ux + UNIT / 2 + dx, uy + UNIT / 2 + dy)
+            if net == "top":
+                cell.capm_pad(ux + UNIT, uy + UNIT / 2, (1, 0))
+            elif row % 2:  # rows 1 and 2, 3 and 4 share a mid line
+                cell.capm_pad(ux + UNIT / 2, uy + UNIT, (0, 1))
+            else:
+                cell.capm_pad(ux + UNIT / 2, uy, (0, -1))
 
-    # plate mesh on met4 over the interior rows, joined by a spine outside the ring
-    # Every strip runs on to the middle of the channel beyond the last interior
-    # unit, so that each unit's plate lies under the same met4 and carries the
-    # same parallel parasitic.
-    left = block_x + PITCH - (PITCH - UNIT) / 2
-    right = block_x + 8 * PITCH + UNIT + (PITCH - UNIT) / 2
-    for row in range(1, ROWS - 1):
-        yc = ARRAY_Y + row * PITCH + UNIT / 2
-        cell.box(MET4, min(left, spine_x), yc - 0.5, max(right, spine_x), yc + 0.5)
-    top_y = ARRAY_Y + (ROWS - 2) * PITCH + UNIT / 2 + 0.5
-    cell.box(MET4, spine_x - 0.5, spine_bottom, spine_x + 0.5, top_y)
-    cell.label(MET4, plate_net, spine_x, top_y - 0.5)
+    # top lines
+    # A line runs in every column channel, the outer ones included, from below the
+    # first interior row to the bar, so that every unit has the same met4 either side.
+    # Under each lies a vss line on met2, which keeps its field off the plate strips
+    # where they cross the row channels.
+    if net == "top":
+        for gap in range(1, COLUMNS):
+            x = gap_x(block_x, gap)
+            cell.box(MET4, x - LINE / 2, LINE_BOTTOM, x + LINE / 2, BAR_Y)
+            low, high = ARRAY_Y - REACH / 2, RING_TOP + REACH / 2
+            cell.box(MET2, x - 0.5, low, x + 0.5, high)
+            cell.via(2, x, low)
+            cell.via(2, x, high)
     return {group: sorted(points) for group, points in strips.items()}
 
 
@@ -346,19 +368,44 @@ def bridge_size():
     return float(found.group(1)), float(found.group(2))
 
 
-def draw_bridge(cell, x, top_y, mid_y):
-    """Bridge MIM with capm on mid (centred on mid_y) and a met3 tab down to top_y."""
+def draw_bridge(cell):
+    """Bridge MIM in a place of its own between the rings, capm on mid and met3 on top.
+
+    A column of dummies lies on its left, the LSB ring on its right, and a dummy
+    above and below. The column keeps the left mid line 14 um from the last top
+    line, beyond the extractor's 8 um halo, so that no line-to-line coupling joins
+    Cb. Returns the x of top's via stack on the bar and of the two mid lines."""
     width, length = bridge_size()
-    y = snap(mid_y - length / 2)
+    ux, uy = unit_origin(0.0, BRIDGE_ROW, BRIDGE_COLUMN)
+    x, y = snap(ux + (UNIT - width) / 2), snap(uy + (UNIT - length) / 2)
     cell.box(CAPM, x, y, x + width, y + length)
-    cell.box(MET3, x - 0.14, y - 0.14, x + width + 0.14, y + length + 0.14)
-    cell.box(MET3, x - 0.14, top_y - 0.4, x + 0.46, y)
-    cell.via(3, x + 0.16, top_y)
-    cx = snap(x + width / 2)
-    for dx in (-0.2, 0.2):
-        for dy in (-0.2, 0.2):
-            cell.via3_cut(cx + dx, mid_y + dy)
-    return cx, x + width + 0.14
+    cell.box(MET3, x - 0.14, y - APRON, x + width + 0.14, y + length + APRON)
+    cell.capm_pad(x + width, snap(y + length / 2), (1, 0))
+
+    # top: via2 on the upper apron, met2 under the dummy above, up to the bar
+    riser = ux + UNIT / 2
+    cell.via(2, riser, y + length + 0.4)
+    cell.box(MET2, riser - 0.25, y + length + 0.4, riser + 0.25, BAR_Y)
+    cell.via(2, riser, BAR_Y)
+    cell.via(3, riser, BAR_Y)
+    cell.box(MET3, riser - 0.25, BAR_Y - 0.25, riser + 0.25, BAR_Y + 0.25)
+
+    # dummies, on one met3 frame with the MSB ring
+    low = uy - PITCH
+    column_x = ux - PITCH
+    cell.box(MET3, column_x - PITCH + UNIT, low - REACH, column_x + UNIT + 0.14, RING_TOP)
+    cell.box(MET3, column_x - PITCH + UNIT, RING_TOP, ux + PITCH, RING_TOP + REACH)
+    cell.box(MET3, column_x + UNIT, low - REACH, ux + UNIT + 0.14, low)
+    for row in range(BRIDGE_ROW - 1, ROWS):
+        dummy(cell, column_x, ARRAY_Y + row * PITCH, (0, 1) if row == ROWS - 1 else (0, -1))
+    dummy(cell, ux, uy + PITCH, (0, 1))
+    dummy(cell, ux, low, (0, -1))
+
+    # mid lines either side, as far from the capm as a unit's, down to the lower LSB line
+    left, right = x - REACH - LINE / 2, x + width + REACH + LINE / 2
+    for line_x in (left, right):
+        cell.box(MET4, line_x - LINE / 2, channel_y(1) - LINE / 2, line_x + LINE / 2, RING_TOP)
+    return riser, left, right
 
 
 def main(path):
@@ -367,19 +414,26 @@ def main(path):
     cell = Cell(layout, "cdac")
 
     # BLOCKS
+    msb = draw_block(cell, 0.0, MSB_MAP, "top")
+    lsb = draw_block(cell, LSB_X, LSB_MAP, "mid")
+    top_riser, bridge_left, bridge_right = draw_bridge(cell)
+
+    # TOP BAR AND SPINE
     top_spine = -1.3
+    cell.box(MET4, top_spine - LINE / 2, BAR_Y - LINE / 2, top_riser + LINE / 2, BAR_Y + LINE / 2)
+    cell.box(MET4, top_spine - 0.5, PTAP_Y + 3.0, top_spine + 0.5, BAR_Y + LINE / 2)
+    cell.label(MET4, "top", top_spine, BAR_Y)
+
+    # MID LINES AND SPINE
+    # The lower line runs on from the bridge's lines to the reset, the upper one
+    # from the bridge's right line to the last channel of the block.
     mid_spine = LSB_X + (COLUMNS - 1) * PITCH + UNIT + 1.3
     ring_bottom = ARRAY_Y + UNIT
-    msb = draw_block(cell, 0.0, MSB_MAP, "top", top_spine, PTAP_Y + 3.0)
-    lsb = draw_block(cell, LSB_X, LSB_MAP, "mid", mid_spine, ring_bottom + 2.3)
-
-    # BRIDGE
-    row1 = ARRAY_Y + PITCH + UNIT / 2
-    row2 = row1 + PITCH
-    bridge_x = 71.6
-    bridge_mid, _ = draw_bridge(cell, bridge_x, row1, row2)
-    cell.box(MET4, 8 * PITCH + UNIT / 2, row1 - 0.5, bridge_x + 0.5, row1 + 0.5)
-    cell.box(MET4, bridge_mid - 0.5, row2 - 0.5, LSB_X + PITCH + UNIT / 2, row2 + 0.5)
+    for row, start, end in ((1, bridge_left, mid_spine), (3, bridge_right, gap_x(LSB_X, COLUMNS - 1))):
+        y = channel_y(row)
+        cell.box(MET4, start - LINE / 2, y - LINE / 2, end + LINE / 2, y + LINE / 2)
+    cell.box(MET4, mid_spine - 0.5, ring_bottom + 2.3, mid_spine + 0.5, channel_y(1) + LINE / 2)
+    cell.label(MET4, "mid", mid_spine, channel_y(1))
 
     # SWITCH SLICES, EACH UNDER A CHANNEL
     taps = {}
