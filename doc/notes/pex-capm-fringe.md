@@ -1,0 +1,31 @@
+# Fringe onto a capm with the plane order corrected
+
+With the MIM planes moved between metal3 and metal4 in a copy of the kit's
+technology file, a capm shields the met3 under it, but it still has no
+capacitance rules of its own. Magic then drops the fringe of a met4 edge aimed
+at a capm, and it also keeps that part of the edge's capacitance to the
+substrate, which it removes only for a shape that takes the fringe. Beside the
+LSB units the mid lines' fringe ends on their capm, on mid itself, so CpL gains
+a substrate capacitance that silicon does not have.
+
+On the redrawn array (commit 77d5f50, bridge 5.230 um x 5.035 um, tt) the three
+extractions of the same GDS give:
+
+| extraction | chi, MSB side | CpL (fF) | Cb parasitic (fF) | predicted step (LSB) |
+|---|---|---|---|---|
+| kit's file | 1.124 % | 16.92 | 0.63 | -0.272 |
+| MIM planes between metal3 and metal4 | 0.498 % | 19.05 | 0.30 | -0.244 |
+| the same, with metal4 coupling to a capm as to metal3 | 0.498 % | 16.94 | 0.30 | -0.280 |
+
+The third copy adds two lines to the extraction section,
+`defaultsideoverlap allm4 metal4 *mimcap cap1 70.52` and
+`defaultoverlap allm4 metal4 *mimcap cap1 84.03`. Only the substrate share
+depends on them here, since every met4 shape over or beside a capm is on the
+capm's own net or on vss. The drawn array agrees with it to 0.009 LSB, while the
+plane order alone leaves 0.028 LSB, all from the 2.1 fF of CpL. On the array
+before the redraw (commit 60c34b4) the steps were -0.007, -0.217 and -0.204 LSB,
+so the met4 over the units was a real error under either correction.
+
+A bench that extracts with the plane order corrected should therefore give capm
+these two rules as well, or it will size the bridge for about 2 fF of CpL too
+much, about 0.035 LSB at every rollover.
