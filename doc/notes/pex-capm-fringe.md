@@ -19,12 +19,13 @@ extractions of the same GDS give:
 
 The third copy adds two lines to the extraction section,
 `defaultsideoverlap allm4 metal4 *mimcap cap1 70.52` and
-`defaultoverlap allm4 metal4 *mimcap cap1 84.03`. Only the substrate share
-depends on them here, since every met4 shape over or beside a capm is on the
-capm's own net or on vss. The drawn array agrees with it to 0.009 LSB, while the
-plane order alone leaves 0.028 LSB, all from the 2.1 fF of CpL. On the array
-before the redraw (commit 60c34b4) the steps were -0.007, -0.217 and -0.204 LSB,
-so the met4 over the units was a real error under either correction.
+`defaultoverlap allm4 metal4 *mimcap cap1 84.03`, the values of metal4 over
+metal3. The drawn array agrees with it to 0.009 LSB, while the plane order alone
+leaves 0.028 LSB, nearly all from the 2.1 fF of CpL. The fringe value matters
+where a mid line passes a dummy, whose capm is on vss: with 40 or 100 aF/um in
+place of 70.52 the step is -0.297 or -0.265 LSB. On the array before the redraw
+(commit 60c34b4) the steps were -0.007, -0.217 and -0.204 LSB, so the met4 over
+the units was a real error under either correction.
 
 A bench that extracts with the plane order corrected should therefore give capm
 these two rules as well, or it will size the bridge for about 2 fF of CpL too
