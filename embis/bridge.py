@@ -236,12 +236,12 @@ class Mim:
         return self.area * width * length + self.edge * (width + length) + self.offset
 
 
-def _near_square(mim, wanted_ff, grid):
+def _near_square(mim, wanted_ff, grid, spread=1.15):
     area, edge, offset = mim.area, mim.edge, mim.offset
     if not wanted_ff > offset:
         raise ValueError(f"no MIM can give {wanted_ff} fF")
     side = (-edge + math.sqrt(edge**2 + area * (wanted_ff - offset))) / area
-    for step in range(math.floor(side / grid), math.ceil(1.15 * side / grid) + 1):
+    for step in range(math.floor(side / grid), math.ceil(spread * side / grid) + 1):
         width = step * grid
         length = (wanted_ff - offset - edge * width) / (area * width + edge)
         for rounded in {math.floor(length / grid), math.ceil(length / grid)}:
@@ -382,15 +382,17 @@ def analyse(array, mim):
 
 # CENTRING
 def centred_bridge(first, second, first_mim, second_mim, grid=GRID_UM):
-    """(w, l) of the bridge MIM whose rollover steps at two corners are closest to equal and opposite.
+    """(w, l) of the near-square bridge MIM whose rollover steps at two corners are equal and opposite.
 
-    first and second are the Bridge results of the two corners, each with its own Mim.
+    first and second are the Bridge results of the two corners, each with its own Mim. The bridge
+    stays as square as a unit, because a long one balances the corners on the MIM model's edge term
+    while the met4 beside its edges, and so its share of the extraction error, departs from a unit's.
     """
     def steps(width, length):
         return (first.step_with(first_mim.capacitance(width, length) + first.cb_parasitic),
                 second.step_with(second_mim.capacitance(width, length) + second.cb_parasitic))
 
-    # Bisect a square side for equal and opposite steps, then search the grid around it.
+    # Bisect a square side for equal and opposite steps, then search the grid just around it.
     low, high = 0.5, 200.0
     if (sum(steps(low, low)) > 0) == (sum(steps(high, high)) > 0):
         raise ValueError("no bridge centres the two corners")
@@ -406,4 +408,4 @@ def centred_bridge(first, second, first_mim, second_mim, grid=GRID_UM):
         worst = max(abs(step) for step in steps(*shape))
         return round(worst, 4), shape[0] - shape[1]
 
-    return min(_near_square(first_mim, wanted, grid), key=key)
+    return min(_near_square(first_mim, wanted, grid, spread=1.03), key=key)

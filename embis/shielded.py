@@ -5,7 +5,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_TECH = Path("sky130A/libs.tech/magic/sky130A.tech")
-PATCH = ROOT / "layout" / "magic-planeorder.patch"
+PATCH = ROOT / "layout" / "magic-mim-planes.patch"
 NOMINAL = "ngspice()"
 STOCK_PLANES = ("dwell", "well", "active", "locali", "metal1", "metal2", "metal3", "metal4", "metal5",
                 "metali", "block", "comment", "cap1", "cap2")
@@ -15,6 +15,8 @@ LEVELS = {"high": "h", "low": "l"}
 MAGIC_MINUTES = 10
 
 _PLANEORDER = re.compile(r"^\s*planeorder\s+(\S+)\s+(\S+)\s*$", re.M)
+_METAL3_UNDER_METAL4 = re.compile(r"^ default(side)?overlap\s+allm4 metal4 allm3 metal3 (\S+)$", re.M)
+_CAPM_UNDER_METAL4 = re.compile(r"^ default(side)?overlap\s+allm4 metal4 \*mimcap cap1 (\S+)\n", re.M)
 
 
 # TECHNOLOGY FILE
@@ -37,8 +39,14 @@ def _without_planeorder(text):
     return _PLANEORDER.sub("", text)
 
 
+def capm_rules(text):
+    """(side, value) of each metal4-over-capm rule, in the order of the wiring styles."""
+    return [(side == "side", float(value)) for side, value in _CAPM_UNDER_METAL4.findall(text)]
+
+
 def shielded_tech(kit, folder, patch=PATCH):
-    """A copy of the kit's technology file in folder with cap1 and cap2 between the metals they lie between."""
+    """A copy of the kit's technology file in folder with cap1 and cap2 between the metals they lie
+    between, and the capm coupling to metal4 as metal3 does."""
     kit, copy = Path(kit), Path(folder) / Path(kit).name
     if not kit.is_file():
         raise FileNotFoundError(f"no technology file at {kit}")
@@ -57,8 +65,12 @@ def shielded_tech(kit, folder, patch=PATCH):
     text = copy.read_text()
     if plane_order(text) != SHIELDED_PLANES:
         raise ValueError(f"{patch.name} left the planes in the order {' '.join(plane_order(text))}")
-    if _without_planeorder(text) != _without_planeorder(stock):
-        raise ValueError(f"{patch.name} changed more than the planeorder lines")
+    # Each style's capm must take exactly its metal3's coupling to metal4.
+    metal3 = [(side == "side", float(value)) for side, value in _METAL3_UNDER_METAL4.findall(stock)]
+    if not metal3 or capm_rules(text) != metal3:
+        raise ValueError(f"{patch.name} did not give the capm the metal4 coupling of metal3 in every style")
+    if _without_planeorder(_CAPM_UNDER_METAL4.sub("", text)) != _without_planeorder(stock):
+        raise ValueError(f"{patch.name} changed more than the planeorder lines and the capm coupling")
     return copy
 
 

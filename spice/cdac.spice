@@ -80,12 +80,14 @@ xclt_1 mid vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * BRIDGE
 * Cb, everything from mid to top, is sized from the extracted array, not from
 * nominal units: Cb = C_L*C0M'/(32*C0L' - C0M'), with C_L everything on mid but
-* the bridge. The extraction gives CpL = 17.8 fF and 2.2 % across each unit at
-* tt, and 0.75 fF of wiring from mid to top beside the MIM. C0 follows the MIM
-* corner and the wiring does not, so the MIM is centred between the ss_cold
-* and ff_hot targets (make bridge), which leaves about -0.055 and +0.055 LSB of
-* rollover step there. Its met3 plate is on top, where a parasitic is only gain.
-xcb mid top sky130_fd_pr__cap_mim_m3_1 w=5.230 l=5.035
+* the bridge. CpL and the parasitic across each unit are read from the
+* extraction with the MIM planes between the metals, in the corner's wiring
+* style (shielded bench), because the kit's plane order reads met4 near a capm
+* as coupling through it. C0 follows the MIM corner and the wiring does not,
+* so the MIM is centred between the ss_cold and ff_hot targets (make bridge).
+* It is kept as square as a unit, so that its edges and the met4 beside them
+* match a unit's. Its met3 plate is on top, where a parasitic is only gain.
+xcb mid top sky130_fd_pr__cap_mim_m3_1 w=5.155 l=5.060
 
 * BOTTOM-PLATE SWITCHES
 xs9 vin plate9 samp sampb9 pg9 ng9 vref vss bpswitch units=16

@@ -141,7 +141,7 @@ def test_schematic_parses():
     array = bridge.read_cdac(ROOT / "spice" / "cdac.spice")
     assert len(array.units("top", "plate9")) == 16
     assert len(array.units("mid", "vss")) == 1
-    assert array.units("mid", "top") == [(5.23, 5.035)]
+    assert array.units("mid", "top") == [(5.155, 5.06)]
 
 
 @pytest.mark.parametrize("word, value", [

@@ -18,18 +18,18 @@ def test_shielded_corners_balance_the_steps():
     # Figures of the shielded bench (hrhc, lrlc) on the layout of commit 60c34b4
     run = centre(SLOW, FAST)
     assert run.returncode == 0, run.stderr
-    assert "bridge w=5.865 l=4.455" in run.stdout
+    assert "bridge w=5.260 l=4.970" in run.stdout
     steps = dict(re.findall(r"^(\w+): step ([-+.\d]+) LSB$", run.stdout, re.M))
     slow, fast = float(steps["ss_cold"]), float(steps["ff_hot"])
     assert fast < 0 < slow
     assert abs(slow + fast) < 0.005
-    assert 0.02 < slow < 0.05
+    assert 0.03 < slow < 0.05
 
 
 def test_swapped_corners_keep_the_bridge_and_swap_the_steps():
     run = centre(FAST, SLOW)
     assert run.returncode == 0, run.stderr
-    assert "bridge w=5.865 l=4.455" in run.stdout
+    assert "bridge w=5.260 l=4.970" in run.stdout
     steps = dict(re.findall(r"^(\w+): step ([-+.\d]+) LSB$", run.stdout, re.M))
     assert float(steps["ss_cold"]) < 0 < float(steps["ff_hot"])
 

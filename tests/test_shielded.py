@@ -94,7 +94,21 @@ def test_patched_copy_moves_the_mim_planes_alone(tmp_path):
     order = shielded.plane_order(copy.read_text())
     assert order.index("metal3") < order.index("cap1") < order.index("metal4") < order.index("cap2") < order.index("metal5")
     changed = set(kit.read_text().splitlines()) ^ set(copy.read_text().splitlines())
-    assert changed and all(line.split()[0] == "planeorder" for line in changed)
+    assert changed and all(line.split()[0] in ("planeorder", "defaultoverlap", "defaultsideoverlap")
+                           for line in changed)
+    # nominal, low and high wiring capacitance, area then fringe, as metal4 over metal3
+    assert shielded.capm_rules(copy.read_text()) == [(False, 84.03), (True, 70.52), (False, 57.6), (True, 59.42),
+                                                     (False, 191.0), (True, 92.12)]
+    assert shielded.capm_rules(kit.read_text()) == []
+
+
+def test_capm_rule_with_another_value_fails(tmp_path):
+    text = (ROOT / "layout" / "magic-mim-planes.patch").read_text()
+    patch = tmp_path / "wrong.patch"
+    patch.write_text(text.replace("+ defaultsideoverlap allm4 metal4 *mimcap cap1 70.52",
+                                  "+ defaultsideoverlap allm4 metal4 *mimcap cap1 35.26"))
+    with pytest.raises(ValueError, match="capm"):
+        shielded.shielded_tech(shielded.kit_tech(), tmp_path / "copy", patch)
 
 
 def test_changed_kit_file_fails(tmp_path):

@@ -37,7 +37,7 @@ extracted as coupling through it to the met3 plate below. signoff's pex uses
 that file, once, in the nominal style for every corner. The shielded bench
 (benches/shielded.py, embis/shielded.py) stands in for it on this point.
 
-In its run folder the bench applies layout/magic-planeorder.patch to a copy of
+In its run folder the bench applies layout/magic-mim-planes.patch to a copy of
 the kit's file, which moves cap1 between metal3 and metal4 and cap2 between
 metal4 and metal5, and writes a magicrc that loads the copy. The patch is
 applied without fuzz, and the copy's plane order and all its other lines are

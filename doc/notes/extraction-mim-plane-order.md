@@ -13,7 +13,7 @@ bench, nominal style). The corner styles move CpL as well, to 20.31 fF (hrhc)
 and 14.17 fF (lrlc) against 17.08 fF nominal.
 
 Fix: the shielded bench extracts the array again under a copy of the kit's
-file whose plane order is corrected by layout/magic-planeorder.patch, in the
+file whose plane order is corrected by layout/magic-mim-planes.patch, in the
 nominal style and in the corner's, and `make bridge` centres the bridge on its
 hrhc and lrlc figures. Its three rows fail on the present layout. They are met
 once met4 reaches each capm, units and bridge alike, through one identical
