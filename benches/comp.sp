@@ -21,16 +21,17 @@ xbias pbias vdda 0 bias
 
 * TOP PLATES
 * Each side is the array as the comparator sees it. One MIM of 29.435 um square
-* has the capacitance of the 33 MSB-side units (1750.5 fF at tt) with their 2 %
-* wire estimate across it, top has its 30 fF of wiring and about 54 fF through
-* the bridge into the LSB sub-array, and a reset like the array's sets top to
-* VCM. After the reset only the plate node is driven.
+* has the capacitance of the 33 MSB-side units (1750.5 fF at tt) with the 0.5 %
+* across each unit of the shielded extraction, top has its 37 fF of wiring from
+* that extraction and about 54 fF through the bridge into the LSB sub-array,
+* and a reset like the array's sets top to VCM. After the reset only the plate
+* node is driven.
 xcp topp platep sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
 xcn topn platen sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
-cwp topp platep 35.01f
-cwn topn platen 35.01f
-ctopp topp 0 84f
-ctopn topn 0 84f
+cwp topp platep 8.71f
+cwn topn platen 8.71f
+ctopp topp 0 91f
+ctopn topn 0 91f
 xrtp topp rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtn topn rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

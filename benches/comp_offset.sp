@@ -16,13 +16,14 @@ xbias pbias vdda 0 bias
 
 * TOP PLATES
 * As in the comp bench: one MIM with the capacitance of the 33 MSB-side units and
-* their wire estimate, top wiring and bridge load, and a reset like the array's.
+* the parasitic across them, top wiring and bridge load from the shielded
+* extraction, and a reset like the array's.
 xcp topp platep sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
 xcn topn platen sky130_fd_pr__cap_mim_m3_1 w=29.435 l=29.435
-cwp topp platep 35.01f
-cwn topn platen 35.01f
-ctopp topp 0 84f
-ctopn topn 0 84f
+cwp topp platep 8.71f
+cwn topn platen 8.71f
+ctopp topp 0 91f
+ctopn topn 0 91f
 xrtp topp rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrtn topn rst vcm 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
