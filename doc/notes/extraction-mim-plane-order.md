@@ -13,8 +13,12 @@ bench, nominal style). The corner styles move CpL as well, to 20.31 fF (hrhc)
 and 14.17 fF (lrlc) against 17.08 fF nominal.
 
 Fix: the shielded bench extracts the array again under a copy of the kit's
-file whose plane order is corrected by layout/magic-mim-planes.patch, in the
-nominal style and in the corner's, and `make bridge` centres the bridge on its
-hrhc and lrlc figures. Its three rows fail on the present layout. They are met
-once met4 reaches each capm, units and bridge alike, through one identical
-via3 pad and runs only in the channels, so that the two extractions agree.
+file patched by layout/magic-mim-planes.patch (planes in order, and the capm
+given met4's coupling as met3 has it), in the nominal style and in the
+corner's, and `make bridge` centres the bridge on its hrhc and lrlc figures.
+The array was redrawn so that met4 runs only in the channels and reaches each
+capm, units and bridge alike, through one identical via3 pad. The two
+extractions then agree within 0.008 LSB, and the bridge recentred on the
+shielded figures steps by -0.005, +0.005 and -0.008 LSB at tt, ss_cold and
+ff_hot (doc/bridge.md). signoff/pending keeps a 'tool:' row, because signoff's
+own pex is unchanged.

@@ -27,6 +27,6 @@ place of 70.52 the step is -0.297 or -0.265 LSB. On the array before the redraw
 (commit 60c34b4) the steps were -0.007, -0.217 and -0.204 LSB, so the met4 over
 the units was a real error under either correction.
 
-A bench that extracts with the plane order corrected should therefore give capm
-these two rules as well, or it will size the bridge for about 2 fF of CpL too
-much, about 0.035 LSB at every rollover.
+Fix: layout/magic-mim-planes.patch, which the shielded bench applies, adds
+these two rules in every wiring style, with the values of that style's metal4
+over metal3.
