@@ -8,6 +8,13 @@ budgets. They worked by hand calculation from the kit's model files and ran no
 simulation, so every threshold below is a hand estimate until the run named
 with it confirms it. No requirement was eased.
 
+R10 to R17 come from a review of the first converter's netlists and waveforms
+and of the plan for the drawn core. R18 to R31 come from a review of the
+signed-off converter (netlists, layout, extractions and waveforms) and of the
+plan's sections on extraction over the MIM, the low-power front end and the
+logic repairs. R26, R28 and R30 concern the low-power front end, which is
+not built yet, and have no row here.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 8 28 26
@@ -228,6 +235,97 @@ with it confirms it. No requirement was eased.
        bridge_step_typical row. The fault that must move a model figure
        (fault_circuit_model) is planted in the preamplifier, which stays
        schematic, and is caught by the enob row.
+   * - R18
+     - The kit's Magic technology file orders the MIM planes after metal5, so
+       met4 drawn over a capm is extracted as coupling to the met3 plate under
+       it. The first drawn array read chi = 2.2 % (18.6 fF from top to plate9)
+       and 0.75 fF from mid to top over the bridge, and the bridge sized on
+       that steps by -0.22 LSB at every rollover with the MIM plane where
+       silicon has it.
+     - serious
+     - met4 runs only in the channels and reaches every capm, units, dummies
+       and bridge alike, through one identical via3 pad. The shielded bench
+       extracts the array again with the planes in order (and the capm given
+       met4's coupling, which the kit's file leaves out), in the nominal and
+       the corner's style, and the bridge is centred on it. signoff/pending
+       keeps a 'tool:' row for signoff's own pex.
+     - ``shielded`` bench at every corner: rows shielded_step_typical
+       (0.005 LSB), shielded_step_extremes (0.008 LSB worst, ff_hot) and
+       shielded_agreement (0.008 LSB worst, ff_hot). ``dac`` bench in
+       signoff/cdac.toml.
+   * - R19
+     - The bridge MIM stood alone, so an edge bias of 10 nm peculiar to it
+       (about 0.2 fF, 0.11 LSB) could not be seen by any extraction or model.
+     - major
+     - The bridge sits on the unit grid between the blocks with dummies on
+       all four sides at the unit spacing, and is kept within 3 % of square
+       by the centring (5.155 um x 5.060 um).
+     - The redrawn layout and its picture (doc/cdac_layout.png), DRC and LVS
+       of signoff/cdac.toml, ``bridge`` and ``shielded`` benches.
+   * - R20
+     - benches/dac.sp set reltol=1e-3 and trtol=20 after signoff's
+       reltol=1e-4, and a tighter tolerance moves a rollover by up to
+       0.008 LSB, as large as the model agreement figure.
+     - minor
+     - REPAIRS_R20_FIX
+     - REPAIRS_R20_RUN
+   * - R21
+     - The MSB excess row was judged group by group, but a major rollover
+       switches several groups at once. On the first drawn array group 9
+       against 8+7+6+5 read -0.074 fF and group 8 against 7+6+5 -0.073 fF.
+     - minor
+     - The row also holds every group against the lower groups that switch
+       off as it switches on (9, 8, 7 and 6) to 0.05 fF.
+     - ``bridge`` bench row bridge_msb_excess (0.020 fF worst on the redrawn
+       array), ``tests/test_bridge.py`` with the worst picked in both orders.
+   * - R22
+     - The weight bench's AC source on VREF also reached top through the
+       top-to-vref wiring, shifting d5_error by -0.025 to -0.034 LSB.
+     - minor
+     - REPAIRS_R22_FIX
+     - REPAIRS_R22_RUN
+   * - R23
+     - signoff extracts the wiring once, at nominal, for every corner, while
+       CpL is 20.3 fF at hrhc and 14.2 fF at lrlc against 17.1 fF nominal.
+     - major
+     - The shielded bench extracts in the corner's style (hrhc at ss_cold,
+       lrlc at ff_hot), and the bridge is centred on those two extractions.
+     - ``shielded`` bench rows shielded_step_extremes at ss_cold and ff_hot.
+   * - R24
+     - Icarus takes an unknown if-condition as false, so the reset test
+       missed an unreset internal register (``requested``).
+     - minor
+     - REPAIRS_R24_FIX
+     - REPAIRS_R24_RUN
+   * - R25
+     - comp_clk comes out of a nor2b gate on clk whose enable no timing check
+       covered (0.32 ns of margin at the fast corner, by hand).
+     - minor
+     - REPAIRS_R25_FIX
+     - REPAIRS_R25_RUN
+   * - R27
+     - The kit's clock-gate cell ANDs CLK with a latch that is open while CLK
+       is low, so on the inverted clock reset cannot clear it (sar_tb with
+       its functional model: 67 failures and one unknown output).
+     - major
+     - The nor2b gate stays and its gating check is constrained (R25).
+     - sar_tb, its reset test and sar_flow.
+   * - R29
+     - The stock extraction is nominal at every corner, so a row comparing it
+       with the shielded one in a corner style fails at both extremes by
+       construction.
+     - major
+     - The shielded bench extracts in the nominal style as well, and the
+       agreement row compares like with like. The corner styles serve the
+       centring and the step rows.
+     - ``shielded`` bench row shielded_agreement at every corner.
+   * - R31
+     - plate4 to plate0 all switch together at each rollover, so five nets
+       each at the 0.08 fF limit would add 0.24 LSB to every rollover.
+     - minor
+     - The row holds the sum over plate4 to plate0 to 0.08 fF.
+     - ``bridge`` bench row bridge_top_lsb_coupling (0 fF on the redrawn
+       array).
 
 The reviewers found sound: the LSB of 1.758 mV, the 16-cycle schedule with no
 overlap of rst, samp and drv, the SR latch holding through the StrongARM
