@@ -58,7 +58,7 @@ test: pytest
 # Outside CI: the shortest bench of each block at four corners that cross the
 # extremes, at most three runs at a time
 crossings: rtl layout
-	$(PYTHON) benches/crossings.py
+	$(PYTHON) scripts/crossings.py
 
 # MODEL
 # Outside CI: the model over MIM mismatch at ss_cold against the 40 transistor
@@ -68,11 +68,11 @@ crossings: rtl layout
 montecarlo: layout
 	$(SIGNOFF) sim signoff/embis.toml model --corner ss_cold --out build/montecarlo/model || :
 	$(SIGNOFF) sim signoff/embis.toml dac --corner ss_cold --samples 40 --out build/montecarlo/dac || :
-	$(PYTHON) benches/model_montecarlo.py build/montecarlo/model/spec/model/ss_cold/model.json \
+	$(PYTHON) scripts/model_montecarlo.py build/montecarlo/model/spec/model/ss_cold/model.json \
 	    build/montecarlo/dac/spec/dac
 
 benchmark: rtl layout
-	$(PYTHON) benches/model_benchmark.py
+	$(PYTHON) scripts/model_benchmark.py
 
 # FLOW
 # The SAR logic through the kit's stock OpenROAD flow in build/flow, on two
@@ -86,7 +86,7 @@ flow:
 # Outside CI: the model bench at each corner and the comparator over input
 # level at ss_cold, then the plots of doc/datasheet.md. The comp deck scales its
 # plate step for 0.9 mV alone, so at the other levels it prints resolve_ns as
-# failed and signoff sim ends with an error. benches/datasheet.py reads the
+# failed and signoff sim ends with an error. scripts/datasheet.py reads the
 # rise and fall delays instead and stops on a missing run or figure.
 COMP_LEVELS = 0.01m,0.02m,0.05m,0.1m,0.2m,0.45m,1m,2m,5m,10m,50m
 
@@ -96,7 +96,7 @@ datasheet: layout
 	done
 	$(SIGNOFF) sim signoff/embis.toml comp --corner ss_cold -j 1 --at vsmall=$(COMP_LEVELS) \
 	    --out build/datasheet/comp_sweep || :
-	$(PYTHON) benches/datasheet.py build/datasheet doc
+	$(PYTHON) scripts/datasheet.py build/datasheet doc
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ CYCLES = 401
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "benches" / "datasheet.py")
+    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
     script = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(script)
     return script

@@ -194,7 +194,7 @@ def plot_comparator(pyplot, points, path):
 
 def save(pyplot, figure, path):
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Description": "made by benches/datasheet.py (make datasheet)"})
+    figure.savefig(path, dpi=DPI, metadata={"Description": "made by scripts/datasheet.py (make datasheet)"})
     pyplot.close(figure)
 
 

@@ -97,6 +97,7 @@ lists nothing, and the verdict of signoff/embis.toml is SIGNOFF PASS.
 | flow/ | the controller through the kit's stock OpenROAD flow on sky130hd (config.mk, constraint.sdc) and its timing at one corner at a time, run by flow/sar_flow.py (`make flow`) |
 | embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py) and ngspice runs of the command benches (ngspice.py) |
 | benches/model.py | the model bench: MIM and comparator .noise runs, the transistor DAC on the extraction, and the model's ENOB, SFDR and agreement |
+| scripts/ | what the make targets outside CI run: the crossings and their corners (crossings.py, crossings.toml), the datasheet plots (datasheet.py), and the model's Monte Carlo and speed (model_montecarlo.py, model_benchmark.py) |
 
 The converter benches run the SAR logic in Icarus through d_cosim, behind kit
 sky130_fd_sc_hd buffers simulated as transistors. Every other part is
@@ -126,7 +127,7 @@ with the 40 transistor runs of the dac bench, and `make benchmark` times the
 model against the transistor converter (doc/model.md). `make sar_tb` and
 `make flow` run the SAR logic's testbench and its OpenROAD flow alone. `make datasheet` runs the model bench at each corner and a
 comparator sweep at ss_cold, then draws the plots of doc/datasheet.md with
-benches/datasheet.py. One bench at one corner is
+scripts/datasheet.py. One bench at one corner is
 run with `signoff sim signoff/embis.toml BENCH --corner tt`.
 
 Python 3 with numpy, scipy, pytest and klayout (and matplotlib for

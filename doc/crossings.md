@@ -2,7 +2,7 @@
 
 The three corners of the limits file pair a slow process with cold, low supply
 and high R and C, and a fast process with hot, high supply and low R and C.
-The crossings pair them the other way. They are kept in benches/crossings.toml,
+The crossings pair them the other way. They are kept in scripts/crossings.toml,
 which includes signoff/embis.toml and adds four corners, so CI never runs them.
 
 | corner | process | supply | temperature | R and C |
@@ -17,9 +17,9 @@ VREF stays at 0.9 V and VCM at 0.45 V at every crossing.
 ## Run
 
 The figures below were made by `make crossings`, which runs
-`python3 benches/crossings.py`. It runs the dac, step, tg, reset, comp, bias
+`python3 scripts/crossings.py`. It runs the dac, step, tg, reset, comp, bias
 and adc benches once at each crossing, at most three at a time, each with
-`signoff sim benches/crossings.toml BENCH --corner NAME -j 1 --samples 0` in its
+`signoff sim scripts/crossings.toml BENCH --corner NAME -j 1 --samples 0` in its
 own folder under build/crossings/, and writes every printed figure to
 build/crossings/table.md. The run was made on commit c03f5e0, with the drawn
 array and its resized bridge, so every DAC figure comes from the extracted

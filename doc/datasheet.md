@@ -235,7 +235,7 @@ is covered by the 40 transistor runs of dac_mismatch_yield and by
 ## Plots
 
 The plots are made by `make datasheet`, which runs the M set and the
-comparator sweep below, then benches/datasheet.py. The script rebuilds the
+comparator sweep below, then scripts/datasheet.py. The script rebuilds the
 model of each corner from its model.json, checks that it gives the rollover
 DNL, ENOB and SFDR that the run printed, and stops on any missing run or
 figure.
