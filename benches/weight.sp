@@ -8,7 +8,9 @@
 .param on5=0 on4=0 on3=0 on2=0 on1=0 on0=0
 
 * SUPPLIES
-* The AC source sits on VREF, so only the plates whose bit is 1 move.
+* The AC source sits on VREF. It moves the plates whose bit is 1, and it also
+* reaches top through the top-to-vref wiring and the driver wells, so a run
+* with every bit low is subtracted from each weight.
 vdda vdda 0 {vdd}
 vrefsrc vref_src 0 dc {vref} ac 1
 rref vref_src vref 20
@@ -43,10 +45,16 @@ cin top 0 20f
 * weight is taken as that of d0.
 .control
 save top
+
+* EVERY BIT LOW
+ac lin 1 1meg 1meg
+let empty = v(top)
+
+* WEIGHTS
 alterparam on5=1
 reset
 ac lin 1 1meg 1meg
-let w5 = mag(v(top))
+let w5 = mag(v(top) - ac1.empty)
 alterparam on5=0
 alterparam on4=1
 alterparam on3=1
@@ -55,19 +63,22 @@ alterparam on1=1
 alterparam on0=1
 reset
 ac lin 1 1meg 1meg
-let wlsb = mag(v(top))
+let wlsb = mag(v(top) - ac1.empty)
 alterparam on4=0
 alterparam on3=0
 alterparam on2=0
 alterparam on1=0
 reset
 ac lin 1 1meg 1meg
-let w0 = mag(v(top))
-let lsb = ac1.w5/32
-let error = abs(ac1.w5 - ac2.wlsb - w0)/lsb
-let werr = ac1.w5/(ac2.wlsb + w0) - 1
+let w0 = mag(v(top) - ac1.empty)
+
+let lsb = ac2.w5/32
+let error = abs(ac2.w5 - ac3.wlsb - w0)/lsb
+let werr = ac2.w5/(ac3.wlsb + w0) - 1
+let through = mag(ac1.empty)/lsb
 echo "d5_error_lsb = $&error"
 echo "d5_relative_error = $&werr"
+echo "vref_through_lsb = $&through"
 .endc
 
 .end
