@@ -221,6 +221,20 @@ module sar_tb;
         if (watching) count_unknown();
     end
 
+    // INTERNAL REGISTERS
+    // Registers that no output shows are read by hierarchical reference in
+    // reset. Icarus takes an unknown if-condition as false, so an unreset
+    // register that only gates a count can pass every output check.
+    wire [15:0] internal = {dut.cycle, dut.requested, dut.compare_enable, dut.trial};
+
+    task automatic internal_reset_values();
+        for (int index = 0; index < 16; index++)
+            if (internal[index] !== 1'b0 && internal[index] !== 1'b1) unknown_outputs = unknown_outputs + 1;
+        if (internal !== 16'd0)
+            fail($sformatf("registers in reset are cycle %b requested %b compare_enable %b trial %b",
+                           dut.cycle, dut.requested, dut.compare_enable, dut.trial));
+    endtask
+
     // STIMULUS
     task automatic clocks(input integer count);
         repeat (count) @(negedge clk);
@@ -298,6 +312,7 @@ module sar_tb;
 
     task automatic reset_values();
         count_unknown();
+        internal_reset_values();
         if (outputs !== {1'b1, 1'b1, 1'b0, 1'b0, 10'd0, 10'd0, 10'd0, 1'b0})
             fail($sformatf("outputs in reset are samp rst drv comp_clk %b%b%b%b dp %b dn %b dout %b valid %b",
                            samp, rst, drv, comp_clk, dp, dn, dout, valid));
@@ -323,10 +338,13 @@ module sar_tb;
     endtask
 
     // SEQUENCE
+    // +resets_only leaves out the conversion list and the single-mode runs.
     string  path;
+    bit     resets_only;
     integer gaps[] = '{1, 2, 3, 4, 7, 8, 12, 13, 14, 15, 16, 17, 18, 19, 20, 31, 32, 33, 47, 48, 100};
 
     initial begin
+        resets_only = $test$plusargs("resets_only");
         if ($value$plusargs("levels=%s", path)) begin
             read_levels(path);
             listing = 1'b1;
@@ -346,11 +364,13 @@ module sar_tb;
         wait_idle();
 
         // Continuous conversions of the list
-        continuous = 1'b1;
-        wait (checked == levels.size());
-        $display("continuous conversions %0d", checked);
+        if (!resets_only) begin
+            continuous = 1'b1;
+            wait (checked == levels.size());
+            $display("continuous conversions %0d", checked);
+        end
 
-        if (!listing) begin
+        if (!listing && !resets_only) begin
             // Single conversions, continuous dropped during a conversion
             clocks(5);
             continuous = 1'b0;
@@ -385,7 +405,9 @@ module sar_tb;
             continuous = 1'b0;
             wait_idle();
             $display("conversions after single and mixed runs %0d", checked);
+        end
 
+        if (!listing) begin
             for (int index = 0; index < RESETS; index++) reset_at_random();
             continuous = 1'b0;
             wait_idle();

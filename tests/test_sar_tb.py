@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -13,13 +14,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sar_tb  # noqa: E402
 
 RTL = ROOT / "rtl" / "sar_ctrl.sv"
+BENCH = ROOT / "tests" / "sar_tb.sv"
+SLIP = ROOT / "tests" / "slips" / "requested_reset.patch"
 CASES = ROOT / "tests" / "cases" / "sar_levels.txt"
 TRACE = ROOT / "tests" / "cases" / "sar_continuous_trace.txt"
 
 
 @pytest.fixture(autouse=True)
 def tools():
-    for tool in ("iverilog", "vvp"):
+    for tool in ("iverilog", "vvp", "patch"):
         assert shutil.which(tool), f"{tool} is not installed"
 
 
@@ -106,6 +109,39 @@ def test_late_start_is_a_failure(tmp_path):
     assert returncode == 0, output
     assert figures["failures"] > 0
     assert "clock 4 of a conversion" in output
+
+
+# RESET TEST OF THE REGISTERS
+def test_every_register_is_read_in_reset():
+    source = RTL.read_text()
+    registers = set(re.findall(r"^\s*(?:else\s+)?(?:if\s*\(.*?\)\s*)?(\w+)\s*<=", source, re.M))
+    header = source[source.index("module sar_ctrl"):source.index(");")]
+    outputs = set(re.findall(r"output\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)", header))
+    internal = re.search(r"wire \[\d+:0\] internal = \{(.*?)\};", BENCH.read_text())
+    assert internal, "the bench has no list of internal registers"
+    read = set(re.findall(r"dut\.(\w+)", internal.group(1)))
+    assert {"requested", "cycle", "trial", "dout"} <= registers
+    assert registers - outputs == read
+
+
+def test_unreset_request_flag_is_seen(tmp_path):
+    clean = tmp_path / "sar_ctrl.sv"
+    clean.write_text(RTL.read_text())
+    slipped = tmp_path / "sar_ctrl_slip.sv"
+    applied = subprocess.run(["patch", "--silent", "-o", str(slipped), str(clean), str(SLIP)],
+                             capture_output=True, text=True, timeout=30)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert slipped.read_text() != clean.read_text()
+
+    returncode, figures, output = run_command(tmp_path / "clean", "--rtl", str(clean), "--plusarg", "resets_only")
+    assert returncode == 0, output
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+    assert "conversions after reset test" in output
+
+    returncode, figures, output = run_command(tmp_path / "slip", "--rtl", str(slipped), "--plusarg", "resets_only")
+    assert returncode == 0, output
+    assert figures["unknown_outputs"] > 0
+    assert "requested x" in output
 
 
 # CONTINUOUS MODE TIMING

@@ -37,6 +37,7 @@ The reset clears the count, the request flag and the result register.
 | samp, rst | 1 |
 | drv, comp_clk, valid | 0 |
 | dp, dn, dout | 0 |
+| cycle, requested, compare_enable, trial (internal) | 0 |
 
 ## Testbench
 
@@ -63,15 +64,26 @@ The reset test asserts rst_n 300 times at a seeded clock and phase of a
 conversion in either mode, holds it for up to 150 ns and releases it at another
 phase. Phases within 1 ns of a rising clock edge are moved on, because a
 release there is a recovery violation, which a reset synchroniser ahead of the
-macro must prevent. The outputs must take their reset values 0.5 ns after rst_n
-falls. From the power-up reset to the end, every output bit that is X or Z an
-eighth of a clock after each clock edge adds one to `unknown_outputs`. The
-power-up reset is taken in single mode, so an output that depends on a state
-the reset leaves unknown shows up before continuous mode can clear it. Note
-that Icarus treats an unknown if condition as false, so an unreset internal
-register that only gates a count (such as the request flag) stays hidden at
-RTL. A gate-level simulation of the OpenROAD netlist would show such a slip,
-and it is not run.
+macro must prevent. 0.5 ns after rst_n falls the outputs must hold their reset
+values, and so must the internal registers, which the bench reads by
+hierarchical reference. A register that is not at its reset value is a failure.
+From the power-up reset to the end, every output bit that is X or Z an eighth
+of a clock after each clock edge adds one to `unknown_outputs`, and so does
+every internal register bit that is X or Z in reset. The power-up reset is
+taken in single mode, so an output that depends on a state the reset leaves
+unknown shows up before continuous mode can clear it.
+
+The internal registers are read directly because Icarus treats an unknown if
+condition as false. With the reset of the request flag removed, every output
+stays correct until the first start clears the flag, and the bench without the
+register check read 0 failures and 0 unknown outputs. tests/slips/requested_reset.patch
+plants that slip. The pytest applies it to a copy of the controller and runs
+the reset test alone (`+resets_only`, about 1.3 s), which must count an
+unknown bit, and runs the clean copy, which must read 0 and 0. The patched copy
+reads 13 failures and 1 unknown bit, in the whole bench as well. A pytest also
+checks that every register assigned in rtl/sar_ctrl.sv is either an output or
+in the bench's list of internal registers. A gate-level simulation of the
+routed netlist is not run.
 
 `make sar_tb`, or `signoff sim signoff/embis.toml sar_tb`, runs the bench
 through benches/sar_tb.py, which prints both figures, or 999999 for both when
