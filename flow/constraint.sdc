@@ -65,6 +65,33 @@ set_output_delay {*}$outside -min 0.0 $result
 # edge as half-cycle data. comp's budget above counts from its rise at this
 # port, so a late comp_clk shows as lost setup on the decision.
 
+# COMPARATOR CLOCK GATE
+# comp_clk = compare_enable & ~clk comes from one nor2b gate, clk on A and the
+# enable on B_N. The enable changes after the rising edge and must do so after
+# A rises, and settle before A falls. OpenSTA infers gating checks only where
+# the gate's function takes the clock uninverted, and set_clock_gating_check
+# does not add one here, so the check is built from two data checks at B_N.
+# OpenSTA times a data check zero-cycle, which puts both captures a period
+# early, so each gets a multicycle: hold on the rising edge that launched the
+# enable, setup on the falling edge after it.
+proc comp_clk_gate {} {
+    set gates {}
+    foreach cell [get_fanin -to [get_ports comp_clk] -flat -only_cells] {
+        if {[string match sky130_fd_sc_hd__nor2b_* [get_property $cell ref_name]]} { lappend gates $cell }
+    }
+    if {[llength $gates] != 1} {
+        error "comp_clk is driven through [llength $gates] nor2b gates, one expected"
+    }
+    return [lindex $gates 0]
+}
+set ::comp_clk_gate [comp_clk_gate]
+set gate_clock [get_pins [get_full_name $::comp_clk_gate]/A]
+set gate_enable [get_pins [get_full_name $::comp_clk_gate]/B_N]
+set_data_check -rise_from $gate_clock -to $gate_enable -hold 0.0
+set_data_check -fall_from $gate_clock -to $gate_enable -setup 0.0
+set_multicycle_path -setup 2 -through $gate_enable -rise_to [get_clocks clk]
+set_multicycle_path -setup 1 -through $gate_enable -fall_to [get_clocks clk]
+
 # Reset assertion reaches every output through the registers' asynchronous
 # clear and set, with no clock, and lasts many cycles; its release is timed at
 # the registers by the recovery and removal checks.

@@ -23,3 +23,16 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -d
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
 puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+
+# COMPARATOR CLOCK GATE
+# The gate's enable ends no path but the gating check of the SDC.
+set gate_enable [get_pins [get_full_name $::comp_clk_gate]/B_N]
+report_checks -to $gate_enable -path_delay min_max -format full_clock_expanded -digits 3
+foreach {name delay} {gating_setup_slack_ns max gating_hold_slack_ns min} {
+    set ends [find_timing_paths -to $gate_enable -path_delay $delay]
+    if {[llength $ends] != 1 || ![[lindex $ends 0] is_data_check]} {
+        puts "$name = none"
+        continue
+    }
+    puts "$name = [format %.4f [sta::time_sta_ui [[lindex $ends 0] slack]]]"
+}

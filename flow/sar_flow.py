@@ -30,8 +30,17 @@ class ReportError(Exception):
 # PARSING
 def worst_slack(text):
     """Worst of the setup and hold slack (ns) printed by flow/corner_sta.tcl."""
+    return worst_of(text, ("setup_slack_ns", "hold_slack_ns"))
+
+
+def gating_slack(text):
+    """Worst of the setup and hold slack (ns) of the gating check on the comp_clk gate."""
+    return worst_of(text, ("gating_setup_slack_ns", "gating_hold_slack_ns"))
+
+
+def worst_of(text, names):
     slacks = []
-    for name in ("setup_slack_ns", "hold_slack_ns"):
+    for name in names:
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
         if len(found) != 1:
             raise ReportError(f"{name} printed {len(found)} times")
@@ -143,7 +152,8 @@ def time_corner(corner):
                 str(FLOW / "corner_sta.tcl")], log, env=env)
     if code:
         raise ReportError(f"{corner}: openroad exited with {code}, see {log}")
-    return worst_slack(read(log))
+    text = read(log)
+    return worst_slack(text), gating_slack(text)
 
 
 def route_violations(route_log, drc_report):
@@ -168,7 +178,7 @@ def measure(argv, figures):
             return [f"the flow exited with {code}, see {WORK / 'make.log'}"]
     for corner in CORNERS:
         try:
-            figures[f"slack_{corner}_ns"] = time_corner(corner)
+            figures[f"slack_{corner}_ns"], figures[f"gating_slack_{corner}_ns"] = time_corner(corner)
         except ReportError as error:
             failed.append(str(error))
     try:
@@ -183,15 +193,21 @@ def measure(argv, figures):
     return failed
 
 
+def failing_figures():
+    figures = {f"{kind}_{corner}_ns": FAIL_SLACK for kind in ("slack", "gating_slack") for corner in CORNERS}
+    figures["route_violations"] = FAIL_COUNT
+    return figures
+
+
 def main(argv):
     start = time.time()
-    figures = {"slack_slow_ns": FAIL_SLACK, "slack_fast_ns": FAIL_SLACK, "route_violations": FAIL_COUNT}
+    figures = failing_figures()
     try:
         failed = measure(argv, figures)
     except Exception as error:  # a missing tool or variable still prints failing figures
         failed = [f"{type(error).__name__}: {error}"]
     if failed:
-        figures = {"slack_slow_ns": FAIL_SLACK, "slack_fast_ns": FAIL_SLACK, "route_violations": FAIL_COUNT}
+        figures = failing_figures()
     print(f"note: run time {time.time() - start:.0f} s")
     for message in failed:
         print(f"error: {message}", file=sys.stderr)

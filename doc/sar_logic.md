@@ -108,7 +108,10 @@ installed. It then times the routed design with one corner's Liberty at a time
 (flow/corner_sta.tcl): ss_n40C_1v60 with max RC for slow and ff_100C_1v95 with
 min RC for fast, the kit's nearest views to ss_cold and ff_hot, both with the
 SDC's 5 % derate on cell and net delays. The figure of a corner is the worse of
-its setup and hold slack, recovery and removal included.
+its setup and hold slack, recovery and removal included. The gating check of
+the comparator clock gate (below) is printed on its own at each corner, as
+gating_slack_slow_ns and gating_slack_fast_ns, and held to 0 ns or more by rows
+of the project. A timing log without those lines fails the run.
 
 Figures of `signoff sim signoff/embis.toml sar_flow` on commit 42056f4, with the
 run modes in the RTL:
@@ -127,4 +130,35 @@ specification's comparator row, which leaves about 8 ns of setup at the slow
 corner (doc/notes/flow-comp-reference-edge.md). comp_clk has no output delay,
 because one against either edge would also time its enable as half-cycle data,
 so check_setup lists it as the one unconstrained endpoint.
+
+## Comparator clock gate
+
+comp_clk is compare_enable & ~clk, made by one sky130_fd_sc_hd__nor2b gate with
+clk on A and compare_enable on B_N. compare_enable changes just after the
+rising edge of clk, while A is high and the gate's output is held low, and the
+gate opens on the falling edge. The race is won if the enable arrives after A
+rises and settles before A falls. OpenSTA infers no gating check on a gate
+whose clock input is inverted, so flow/constraint.sdc finds the gate in the
+fanin of comp_clk and sets two data checks at B_N against A, with no margin:
+hold against the rise of A and setup against its fall, each with a multicycle
+that puts the capture on the right edge (doc/notes/flow-gate-check-nor2b.md).
+The canonical SDC of the flow carries them, so the flow's repair sees them too.
+
+The kit's clock-gate cell (sky130_fd_sc_hd__dlclkp) is no substitute. It ANDs
+CLK with a latch that is open while CLK is low, so for comp_clk to rise on the
+falling edge of clk its latch would be open only while clk is high, and the
+reset could not clear it. In the design review (R27), sar_tb on a copy of the
+logic with the cell's functional model read 67 failures and one unknown output.
+
+`make flow` with the check in place printed:
+
+| figure | value |
+|---|---|
+| gating_slack_slow_ns | 0.980 (hold; setup 30.18 ns) |
+| gating_slack_fast_ns | 0.328 (hold; setup 30.84 ns) |
+| slack_slow_ns, slack_fast_ns, route_violations | 0.495, 0.203, 0, as above |
+| run time | 309 s on two threads |
+
+At the fast corner clk reaches A 0.160 ns after its edge, and the enable
+arrives 0.488 ns after it at the earliest.
 
