@@ -2,9 +2,9 @@
 .include ../spice/dac_side.spice
 
 .param vcm=0.45
-* Gear integration: trapezoidal rings on the floating top plates and leaves
-* tens of uV on a code at this tolerance.
-.option num_threads=1 method=gear reltol=1e-3 trtol=20
+* Gear integration, because trapezoidal integration rings on the floating top
+* plates and leaves tens of uV on a code. The tolerance is signoff's.
+.option num_threads=1 method=gear
 
 * SUPPLIES
 vdda vdda 0 {vdd}

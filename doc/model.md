@@ -85,7 +85,30 @@ the same as `signoff sim signoff/embis.toml model --corner X` printed before
 | kT/C of both top nodes (uV rms) | 66 | 55 | 78 |
 | preamplifier gain | 5.36 | 4.95 | 4.49 |
 
-The model runs in about 50 s a corner, most of it the transistor DAC.
+The table was taken while the dac deck still set reltol=1e-3 and trtol=20
+after signoff's options. The deck now runs at signoff's tolerance
+(reltol=1e-4, gear integration), and `signoff sim signoff/embis.toml model
+--corner tt -j 1` then printed dnl_agreement_lsb = 0.007 (at rollover 4, before
+at rollover 15) with the transistor rollovers at 0.0492 LSB (before 0.0498).
+ss_cold and ff_hot were not rerun. The model takes about 100 s at tt, most of
+it the transistor DAC.
+
+### What the agreement row can see
+
+The solver floor was measured once outside CI. The tt run folder of the dac
+bench was run again by hand at reltol=1e-5, with the top plates printed to
+0.01 uV. Against reltol=1e-4 no rollover of topp - topn moved by more than
+0.0002 LSB, and no rollover of one side by more than 0.0003 LSB. With the
+former reltol=1e-3 and trtol=20 the same comparison gave 0.0002 LSB and
+0.0015 LSB. The deck itself prints the top plates to 1 uV, which rounds a
+rollover by up to about 0.001 LSB. The agreement of 0.007 LSB therefore lies
+well above the numerical floor.
+
+The row compares the model's charge equations with the transistor DAC, and
+both read the same capacitor list, the extracted netlist of the drawn array.
+An error of the extraction itself, such as a coupling that the extractor
+misses or assigns to the wrong net, reaches both sides alike, and the row
+cannot see it.
 
 ## Checks of the model
 
