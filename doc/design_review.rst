@@ -267,8 +267,12 @@ not built yet, and have no row here.
        reltol=1e-4, and a tighter tolerance moves a rollover by up to
        0.008 LSB, as large as the model agreement figure.
      - minor
-     - REPAIRS_R20_FIX
-     - REPAIRS_R20_RUN
+     - The deck takes signoff's tolerance and keeps gear integration. A dac
+       run then takes about 100 s of CPU against its 30 s budget, which is
+       recorded and not eased (doc/notes/dac-bench-tolerance.md).
+     - ``dac`` bench and row model_agreement at every corner. doc/model.md
+       gives the solver floor: at reltol=1e-5 no rollover moved by more than
+       0.0002 LSB.
    * - R21
      - The MSB excess row was judged group by group, but a major rollover
        switches several groups at once. On the first drawn array group 9
@@ -282,8 +286,9 @@ not built yet, and have no row here.
      - The weight bench's AC source on VREF also reached top through the
        top-to-vref wiring, shifting d5_error by -0.025 to -0.034 LSB.
      - minor
-     - REPAIRS_R22_FIX
-     - REPAIRS_R22_RUN
+     - The bench subtracts a run with every bit low, which carries what
+       VREF puts on top through the wiring alone.
+     - ``weight`` bench at every corner (row d5_weight).
    * - R23
      - signoff extracts the wiring once, at nominal, for every corner, while
        CpL is 20.3 fF at hrhc and 14.2 fF at lrlc against 17.1 fF nominal.
@@ -295,14 +300,20 @@ not built yet, and have no row here.
      - Icarus takes an unknown if-condition as false, so the reset test
        missed an unreset internal register (``requested``).
      - minor
-     - REPAIRS_R24_FIX
-     - REPAIRS_R24_RUN
+     - After each reset the reset test reads every register of sar_ctrl by
+       hierarchical reference and counts any unknown bit.
+     - Row logic_reset. ``tests/test_sar_tb.py`` applies
+       tests/slips/requested_reset.patch (the reset of ``requested``
+       removed) to a copy and requires unknown bits.
    * - R25
      - comp_clk comes out of a nor2b gate on clk whose enable no timing check
        covered (0.32 ns of margin at the fast corner, by hand).
      - minor
-     - REPAIRS_R25_FIX
-     - REPAIRS_R25_RUN
+     - The nor2b stays. flow/constraint.sdc sets two data checks at its
+       enable against its clock input (hold on the rise, setup on the fall),
+       and sar_flow prints the gating slack at both corners.
+     - ``sar_flow`` rows logic_gating_slow and logic_gating_fast (0.980 ns
+       and 0.328 ns, both hold, in ``make flow``).
    * - R27
      - The kit's clock-gate cell ANDs CLK with a latch that is open while CLK
        is low, so on the inverted clock reset cannot clear it (sar_tb with
