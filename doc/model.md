@@ -97,12 +97,12 @@ it the transistor DAC.
 
 The solver floor was measured once outside CI. The tt run folder of the dac
 bench was run again by hand at reltol=1e-5, with the top plates printed to
-0.01 uV. Against reltol=1e-4 no rollover of topp - topn moved by more than
+0.1 uV or better. Against reltol=1e-4 no rollover of topp - topn moved by more than
 0.0002 LSB, and no rollover of one side by more than 0.0003 LSB. With the
 former reltol=1e-3 and trtol=20 the same comparison gave 0.0002 LSB and
-0.0015 LSB. The deck itself prints the top plates to 1 uV, which rounds a
-rollover by up to about 0.001 LSB. The agreement of 0.007 LSB therefore lies
-well above the numerical floor.
+0.0015 LSB. The deck itself prints the top plates to six digits (1 uV near
+0.9 V), which rounds a rollover by up to about 0.001 LSB. The agreement of
+0.007 LSB therefore lies well above the numerical floor.
 
 The row compares the model's charge equations with the transistor DAC, and
 both read the same capacitor list, the extracted netlist of the drawn array.
