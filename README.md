@@ -13,10 +13,11 @@ What sets Embis apart is its bridge capacitor. It is sized as the total
 capacitance from the LSB-side node (mid) to the top plate from the
 split-array charge equations with the LSB-side parasitic CpL and the
 parasitic across each unit (chi), rather than from nominal units. Those
-parasitics are read from the extracted layout of the array (CpL = 17.8 fF and
-2.2 % across each unit at tt in signoff's extraction, 17.1 fF and 0.3 % with
-the MIM planes extracted in their place), and the bridge MIM is centred
-between the targets of the slow-cold and fast-hot corners (doc/bridge.md).
+parasitics are read from the extracted layout of the array with the MIM
+planes in their place, because the kit's extraction reads metal near a capm as
+coupling through it (CpL = 16.9 fF and 0.5 % across each MSB-side unit at tt),
+and the bridge MIM is centred between the targets of the slow-cold and
+fast-hot corners, each extracted in its own wiring style (doc/bridge.md).
 
 ![Drawn DAC side](doc/cdac_layout.png)
 
@@ -30,59 +31,65 @@ between the targets of the slow-cold and fast-hot corners (doc/bridge.md).
 
 ## Results
 
-The figures below come from the `signoff run` of .ci/run on commit 67fb4c7,
-which printed the same figures as the earlier runs of each bench named in the
-datasheet. They are taken at the corners of the limits file: tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
-The worst corner is named. The DAC array in every bench is the extracted
-layout of layout/cdac.py (capacitance only), and the comparator, bias,
-decoders and kit buffers are their schematics. signoff's table marks a row
-"on the schematic" whenever any cell of its bench is simulated from its SPICE
-netlist, which is true of every bench that has the kit buffers or the
-comparator.
+The figures below come from the `signoff run` of .ci/run in a fresh clone of
+commit 458a9d9 with an empty HOME. They are taken at the corners of the
+limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
+ff_hot (1.98 V, 85 C, low R and C). The worst corner is named. The DAC array
+in every bench is the extracted layout of layout/cdac.py (capacitance only),
+and the comparator, bias, decoders and kit buffers are their schematics.
+signoff's table marks a row "on the schematic" whenever any cell of its bench
+is simulated from its SPICE netlist, which is true of every bench that has
+the kit buffers or the comparator.
 
 | row | limit | worst | where | DAC |
 |---|---|---|---|---|
-| rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.092 LSB | ss_cold | extracted |
-| same row on the drawn cell alone (signoff/cdac.toml) | 0.5 LSB | 0.091 LSB | ss_cold | extracted |
-| runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 | ss_cold | extracted |
+| rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.035 LSB | ff_hot | extracted |
+| same row on the drawn cell alone (signoff/cdac.toml) | 0.5 LSB | 0.035 LSB | ff_hot | extracted |
+| runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 (worst run 0.247 LSB) | ss_cold | extracted |
 | comparator, 0.9 mV to a valid decision | 20 ns | 0.81 ns | ss_cold | array as one MIM |
-| comparator offset sigma, 40 mismatch runs | 5 mV | 3.19 mV | ss_cold | array as one MIM |
+| comparator offset sigma, 40 mismatch runs | 5 mV | 3.16 mV | ss_cold | array as one MIM |
 | whole converter, eight DC levels at 1 MS/s, endpoint error | 1.5 LSB | 0.11 LSB | every corner | extracted |
 | analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.137 mW | tt | extracted |
 | bias start-up after a 1 us ramp | 5 us | 0.04 us | ss_cold | none |
 | model ENOB, 4096-point sine 0.5 dB below full scale | 9.0 bits | 9.72 bits | ff_hot | extracted (model) |
-| model SFDR, the same sine | 66 dB (stretch) | 83.3 dB | tt | extracted (model) |
-| model against the transistor DAC, rollover DNL | 0.2 LSB | 0.010 LSB | ss_cold | extracted |
+| model SFDR, the same sine | 66 dB (stretch) | 82.8 dB | ss_cold | extracted (model) |
+| model against the transistor DAC, rollover DNL | 0.2 LSB | 0.007 LSB | ff_hot | extracted |
 | SAR testbench, conversions unlike the reference | 0 | 0 | RTL | none |
-| SAR reset test, unknown output bits | 0 | 0 | RTL | none |
+| SAR reset test, unknown output and register bits | 0 | 0 | RTL | none |
 | SAR flow, slack at the slow and fast corners, route violations | 0 ns, 0 ns, 0 | 0.495 ns, 0.203 ns, 0 | flow corners | none |
+| SAR flow, gating check of the comp_clk gate at the slow and fast corners | 0 ns, 0 ns | 0.980 ns, 0.328 ns | flow corners | none |
 | top reset error at the sampling instant | 0.1 mV | 1.3e-6 mV | ss_cold | extracted |
-| mid reset error at the sampling instant | 0.1 mV | 2.5e-10 mV | ss_cold | extracted |
+| mid reset error at the sampling instant | 0.1 mV | 2.0e-10 mV | ss_cold | extracted |
 | input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 4.1 ns | ss_cold | extracted load |
-| DAC step error at the comp_clk edge | 0.25 LSB | 0.0011 LSB | ss_cold | extracted |
-| AC weight of d5 against the LSB sub-array | 0.2 LSB | 0.074 LSB | ss_cold | extracted |
-| lowest and highest top plate voltage in conversion | -0.3 V, 1.9 V | -0.179 V, 1.044 V | ss_cold | extracted |
-| top coupling to an LSB plate net | 0.08 fF | 0 fF | every corner | extracted |
-| MSB group top coupling out of proportion | 0.05 fF | 0.049 fF | every corner | extracted |
-| predicted rollover step of the drawn bridge | 0.02 LSB at tt, 0.105 LSB at the extremes | 0.007 LSB, 0.056 LSB | tt, ff_hot | extracted |
+| DAC step error at the comp_clk edge | 0.25 LSB | 0.0012 LSB | ss_cold | extracted |
+| AC weight of d5 against the LSB sub-array, VREF's own path subtracted | 0.2 LSB | 0.036 LSB | ff_hot | extracted |
+| lowest and highest top plate voltage in conversion | -0.3 V, 1.9 V | -0.161 V, 1.036 V | ss_cold | extracted |
+| top coupling to the LSB plate nets, summed | 0.08 fF | 0 fF | every corner | extracted |
+| MSB group top coupling out of proportion, alone and at a major rollover | 0.05 fF | 0.020 fF | every corner | extracted |
+| predicted rollover step, signoff's extraction | 0.02 LSB at tt, 0.105 LSB at the extremes | 0.002 LSB, 0.026 LSB | tt, ff_hot | extracted |
+| predicted rollover step, MIM planes in place, corner's wiring style | 0.02 LSB at tt, 0.105 LSB at the extremes | 0.005 LSB, 0.008 LSB | tt, ff_hot | extracted (shielded) |
+| the two extractions' predicted steps apart, both nominal | 0.02 LSB | 0.008 LSB | ff_hot | extracted |
 
 The eight converter codes are the ideal ones, floor(vdiff/LSB + 511.5), at
 all three corners, so the 0.11 LSB is the quantisation of the chosen levels.
-The rows below the SAR flow are the project's own, for the design review findings
-(doc/design_review.rst). The drawn cell passes KLayout's and Magic's DRC and
-netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The bridge
-figures before and after its resize are in doc/bridge.md, and the runs at the
-four crossings of the corners are in doc/crossings.md. The model's comparator
-noise is a .noise estimate (doc/model.md). The four planted faults
-(tests/faults) are each caught by their row, every row is met, signoff/pending
-lists nothing, and the verdict of signoff/embis.toml is SIGNOFF PASS.
+The rows below the SAR flow are the project's own, for the design review
+findings (doc/design_review.rst). The drawn cell passes KLayout's and Magic's
+DRC and netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The
+four planted faults (tests/faults) are each caught by their row, and the
+verdict of signoff/embis.toml is SIGNOFF PASS. The run took 21 min 24 s on 8
+cores (110 CPU minutes), most of it the 40 mismatch runs of the dac bench,
+each about 100 s of CPU at signoff's tolerance against the 30 s budget
+(doc/notes/dac-bench-tolerance.md).
 
-Since that run the shielded bench extracts the array again with the MIM planes
-in their place and in the corner's wiring style, because signoff's pex does
-neither (the 'tool:' row of signoff/pending). Its three rows fail on the
-present layout, where every rollover steps by -0.217 LSB at tt in that
-extraction (doc/bridge.md).
+signoff's pex extracts metal near a capm as coupling through it, and at
+nominal wiring for every corner, so the shielded bench extracts the array again
+with the MIM planes in their place and in the corner's wiring style, and the
+bridge is centred on that extraction. signoff/pending keeps a 'tool:' row for
+this, and rows for the comparator and bias layouts, which are not drawn yet.
+The bridge figures of both extractions, before and after the redraw, are in
+doc/bridge.md, and the runs at the four crossings of the corners are in
+doc/crossings.md. The model's comparator noise is a .noise estimate
+(doc/model.md).
 
 ## Blocks
 
@@ -93,6 +100,7 @@ extraction (doc/bridge.md).
 | spice/bpdecode.spice | break-before-make gate decoders of the plate drivers, one a group, kept schematic |
 | spice/dac_side.spice | one DAC side as the converter uses it: cdac and its decoders |
 | layout/cdac.py | klayout.db script that draws cdac (`make layout`); layout/picture.py draws doc/cdac_layout.png |
+| layout/magic-mim-planes.patch | the change that the shielded bench makes to a copy of the kit's Magic technology file: the MIM planes between the metals, and the capm given met4's coupling |
 | spice/preamp.spice | PMOS LVT pair with res_high_po loads, tail mirrored from the bias |
 | spice/strongarm.spice | StrongARM latch, reset while its clock is low |
 | spice/sr_latch.spice | SR latch holding the decision through the StrongARM reset |
@@ -103,8 +111,9 @@ extraction (doc/bridge.md).
 | tests/sar_tb.sv | self-checking testbench and reset test of the controller in Icarus, run by benches/sar_tb.py (`make sar_tb`) |
 | flow/ | the controller through the kit's stock OpenROAD flow on sky130hd (config.mk, constraint.sdc) and its timing at one corner at a time, run by flow/sar_flow.py (`make flow`) |
 | embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the extraction with the MIM planes in their place (shielded.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py) and ngspice runs of the command benches (ngspice.py) |
+| benches/bridge.py, benches/shielded.py | the bridge figures of signoff's extraction, and of the array extracted again with the MIM planes in their place, in the nominal and the corner's wiring style (doc/bridge.md) |
 | benches/model.py | the model bench: MIM and comparator .noise runs, the transistor DAC on the extraction, and the model's ENOB, SFDR and agreement |
-| scripts/ | what the make targets outside CI run: the crossings and their corners (crossings.py, crossings.toml), the datasheet plots (datasheet.py), and the model's Monte Carlo and speed (model_montecarlo.py, model_benchmark.py) |
+| scripts/ | what the make targets outside CI run: the bridge centring (bridge_centre.py), the crossings and their corners (crossings.py, crossings.toml), the datasheet plots (datasheet.py), and the model's Monte Carlo and speed (model_montecarlo.py, model_benchmark.py) |
 
 The converter benches run the SAR logic in Icarus through d_cosim, behind kit
 sky130_fd_sc_hd buffers simulated as transistors. Every other part is

@@ -52,6 +52,25 @@ layout and the other blocks from their schematics.
 Every adc code is the ideal one at every crossing. The row power is stated at
 tt only and is shown here for reference.
 
+## Rerun on the redrawn array
+
+After the array was redrawn with met4 only in the channels and the bridge was
+recentred (5.155 um x 5.060 um), the DAC's own benches and the comparator
+bench, whose array model took the shielded extraction's figures, were run again
+with `python3 scripts/crossings.py --bench dac --bench step --bench comp` on
+commit 458a9d9. The tg, reset, bias and adc benches were not rerun. The table
+above holds the earlier run, and these figures replace its dac, step and comp
+lines:
+
+| bench | figure | row | ff_hot_lowv | ss_hot_lowv | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| dac | rollover_dnl_lsb | 0.5 LSB | 0.0098 | 0.0111 | 0.0365 | 0.0199 |
+| step | error_lsb | 0.25 LSB | 0.00006 | 0.00030 | 0.00055 | 0.00006 |
+| comp | resolve_ns | 20 ns | 0.640 | 0.879 | 0.807 | 0.475 |
+| comp | kick_residue_mv |  | 0.0007 | 0.0011 | 0.0005 | 0.0001 |
+| comp | preamp_min_v |  | -0.481 | -0.431 | -0.636 | -0.749 |
+| comp | preamp_max_v |  | 1.120 | 1.169 | 0.822 | 1.183 |
+
 ## Misses
 
 Nothing stopped working or missed a row at the crossings. The lowest top

@@ -156,77 +156,78 @@ there for reference only. The source of a figure is one of:
 
 | row | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| dac_rollover_dnl, worst of 31 rollovers | <= 0.5 LSB | 0.050 | 0.092 | 0.070 | extracted | T | met |
-| dac_rollover_dnl_stretch | <= 0.25 LSB | 0.050 | 0.092 | 0.070 | extracted | T | met (stretch) |
+| dac_rollover_dnl, worst of 31 rollovers | <= 0.5 LSB | 0.010 | 0.019 | 0.035 | extracted | CI | met |
+| dac_rollover_dnl_stretch | <= 0.25 LSB | 0.010 | 0.019 | 0.035 | extracted | CI | met (stretch) |
 | dac_mismatch_yield, 40 mismatch runs | >= 38 of 40 | | 40 of 40 | | extracted | CI | met |
-| comp_resolve, 0.9 mV to a valid decision | <= 20 ns | | 0.81 ns | | schematic | T | met |
-| comp_offset, sigma of 40 mismatch runs | <= 5 mV | | 3.19 mV | | schematic | CI | met |
-| convert_typical, eight DC levels at 1 MS/s, endpoint error | <= 1.5 LSB | 0.11 | | | extracted | T | met |
-| convert, the same at every corner | <= 1.5 LSB | 0.11 | 0.11 | 0.11 | extracted | T | met |
-| power, VDDA, VREF and VCM at 1 MS/s | <= 0.4 mW | 0.137 mW | (0.081 mW) | (0.222 mW) | extracted | T | met |
-| bias_startup, after a 1 us supply ramp | <= 5 us | 0.00 us | 0.04 us | 0.00 us | schematic | T | met |
-| enob, 4096-point sine 0.5 dB below full scale | >= 9.0 bits | 9.80 | 9.83 | 9.72 | model | M | met |
-| sfdr, the same sine | >= 66 dB | 83.3 dB | 83.5 dB | 83.5 dB | model | M | met (stretch) |
-| model_agreement, worst rollover DNL difference | <= 0.2 LSB | 0.007 | 0.010 | 0.007 | model against extracted | M | met |
-| logic_bench, conversions unlike the reference | 0 | 0 | | | RTL | L | met |
-| logic_reset, unknown output bits after reset | 0 | 0 | | | RTL | L | met |
-| logic_slack_slow, routed controller, ss_n40C_1v60 with max RC, 5 % derate | >= 0 ns | 0.495 ns | | | flow | F | met |
-| logic_slack_fast, routed controller, ff_100C_1v95 with min RC, 5 % derate | >= 0 ns | 0.203 ns | | | flow | F | met |
-| logic_route, detailed-route DRC and antenna violations | 0 | 0 | | | flow | F | met |
-| cdac_rollover_dnl, drawn cell alone (signoff/cdac.toml) | <= 0.5 LSB | 0.049 | 0.091 | 0.069 | extracted | CI | met |
-| reset_top, top distance from VCM at the sampling instant | <= 0.1 mV | | 1.3e-6 mV | | extracted | T | met |
-| reset_mid, mid distance from ground at the sampling instant | <= 0.1 mV | | 2.5e-10 mV | | extracted | T | met |
-| tg_tau, input gate time constant at 1.62 V | <= 30 ns | 3.0 ns | 4.1 ns | 2.5 ns | extracted load | T | met |
-| dac_step, top error at the comp_clk edge | <= 0.25 LSB | | 0.0011 | | extracted | T | met |
-| d5_weight, AC weight of d5 against the LSB sub-array | <= 0.2 LSB | 0.025 | 0.074 | 0.036 | extracted | T | met |
-| top_low, lowest top plate voltage in conversion | >= -0.3 V | -0.103 V | -0.179 V | -0.097 V | extracted | T | met |
-| top_high, highest top plate voltage in conversion | <= 1.9 V | 0.981 V | 1.044 V | 0.961 V | extracted | T | met |
-| bridge_top_lsb_coupling, top to one LSB plate net | <= 0.08 fF | 0 | 0 | 0 | netlist | T | met |
-| bridge_msb_excess, MSB group top coupling out of proportion | <= 0.05 fF | 0.049 | 0.049 | 0.049 | netlist | T | met |
-| bridge_step_typical, predicted rollover step | <= 0.02 LSB | 0.007 | | | netlist | T | met |
-| bridge_step_extremes, predicted rollover step | <= 0.105 LSB | | 0.054 | 0.056 | netlist | T | met |
+| comp_resolve, 0.9 mV to a valid decision | <= 20 ns | | 0.81 ns | | schematic | CI | met |
+| comp_offset, sigma of 40 mismatch runs | <= 5 mV | | 3.16 mV | | schematic | CI | met |
+| convert_typical, eight DC levels at 1 MS/s, endpoint error | <= 1.5 LSB | 0.11 | | | extracted | CI | met |
+| convert, the same at every corner | <= 1.5 LSB | 0.11 | 0.11 | 0.11 | extracted | CI | met |
+| power, VDDA, VREF and VCM at 1 MS/s | <= 0.4 mW | 0.137 mW | | | extracted | CI | met |
+| bias_startup, after a 1 us supply ramp | <= 5 us | 0.00 us | 0.04 us | 0.00 us | schematic | CI | met |
+| enob, 4096-point sine 0.5 dB below full scale | >= 9.0 bits | 9.79 | 9.83 | 9.72 | model | CI | met |
+| sfdr, the same sine | >= 66 dB | 84.4 dB | 82.8 dB | 83.2 dB | model | CI | met (stretch) |
+| model_agreement, worst rollover DNL difference | <= 0.2 LSB | 0.007 | 0.007 | 0.007 | model against extracted | CI | met |
+| logic_bench, conversions unlike the reference | 0 | 0 | | | RTL | CI | met |
+| logic_reset, unknown output and register bits after reset | 0 | 0 | | | RTL | CI | met |
+| logic_slack_slow, routed controller, ss_n40C_1v60 with max RC, 5 % derate | >= 0 ns | 0.495 ns | | | flow | CI | met |
+| logic_slack_fast, routed controller, ff_100C_1v95 with min RC, 5 % derate | >= 0 ns | 0.203 ns | | | flow | CI | met |
+| logic_route, detailed-route DRC and antenna violations | 0 | 0 | | | flow | CI | met |
+| logic_gating_slow, gating check of the comp_clk gate, slow corner | >= 0 ns | 0.980 ns | | | flow | CI | met |
+| logic_gating_fast, gating check of the comp_clk gate, fast corner | >= 0 ns | 0.328 ns | | | flow | CI | met |
+| cdac_rollover_dnl, drawn cell alone (signoff/cdac.toml) | <= 0.5 LSB | 0.010 | 0.019 | 0.035 | extracted | CI | met |
+| reset_top, top distance from VCM at the sampling instant | <= 0.1 mV | | 1.3e-6 mV | | extracted | CI | met |
+| reset_mid, mid distance from ground at the sampling instant | <= 0.1 mV | | 2.0e-10 mV | | extracted | CI | met |
+| tg_tau, input gate time constant at 1.62 V | <= 30 ns | 3.0 ns | 4.1 ns | 2.5 ns | extracted load | CI | met |
+| dac_step, top error at the comp_clk edge | <= 0.25 LSB | | 0.0012 | | extracted | CI | met |
+| d5_weight, AC weight of d5 against the LSB sub-array, VREF's own path subtracted | <= 0.2 LSB | 0.009 | 0.011 | 0.036 | extracted | CI | met |
+| top_low, lowest top plate voltage in conversion | >= -0.3 V | -0.091 V | -0.161 V | -0.083 V | extracted | CI | met |
+| top_high, highest top plate voltage in conversion | <= 1.9 V | 0.971 V | 1.036 V | 0.950 V | extracted | CI | met |
+| bridge_top_lsb_coupling, top to plate4 to plate0, summed | <= 0.08 fF | 0 | 0 | 0 | netlist | CI | met |
+| bridge_msb_excess, MSB top coupling out of proportion, alone and at a major rollover | <= 0.05 fF | 0.020 | 0.020 | 0.020 | netlist | CI | met |
+| bridge_step_typical, predicted rollover step, signoff's extraction | <= 0.02 LSB | 0.002 | | | netlist | CI | met |
+| bridge_step_extremes, the same | <= 0.105 LSB | | 0.014 | 0.026 | netlist | CI | met |
+| shielded_step_typical, predicted rollover step, MIM planes in place | <= 0.02 LSB | 0.005 | | | shielded netlist | CI | met |
+| shielded_step_extremes, the same in the corner's wiring style | <= 0.105 LSB | | 0.005 | 0.008 | shielded netlist | CI | met |
+| shielded_agreement, signoff's and the shielded step apart, both nominal | <= 0.02 LSB | 0.007 | 0.006 | 0.008 | netlist | CI | met |
 
 Every row is met. The worst slack at both flow corners is the removal check
 of rst_n, and setup leaves 3.09 ns at the slow corner and 4.49 ns at the fast
-one (doc/sar_logic.md). The eight converter codes are the ideal ones at all
-three corners, so the 0.11 LSB is the quantisation of the chosen levels. The
-comparator noise inside the ENOB rows is an estimate from .noise of the
-preamplifier into the StrongARM input. ngspice has no periodic noise analysis,
-and the StrongARM's own regeneration noise is left out.
+one (doc/sar_logic.md). The gating check of the nor2b gate that makes comp_clk
+is limited by hold at both corners. The eight converter codes are the ideal
+ones at all three corners, so the 0.11 LSB is the quantisation of the chosen
+levels. The comparator noise inside the ENOB rows is an estimate from .noise
+of the preamplifier into the StrongARM input. ngspice has no periodic noise
+analysis, and the StrongARM's own regeneration noise is left out. The 40
+mismatch runs of dac_mismatch_yield read 0.039 LSB to 0.247 LSB at their
+worst rollover.
 
 ### Runs
 
 | run | command | commit | corners |
 |---|---|---|---|
-| T | `signoff sim signoff/embis.toml BENCH --corner CORNER -j 1 --samples 0 --out build/ds/BENCH_CORNER`, BENCH one of dac, adc, bias, tg, weight, bridge | e143074 | tt, ss_cold, ff_hot, one run each |
-| T | the same for reset, step and comp | e143074 | ss_cold |
-| M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | e143074 | tt, ss_cold, ff_hot, one run each |
-| L | `signoff sim signoff/embis.toml sar_tb -j 1 --out build/ds/sar_tb` | e143074 | none |
-| F | `signoff sim signoff/embis.toml sar_flow --out build/flow_sim` | 42056f4 | none, the flow's own slow and fast corners |
-| CI | `signoff run signoff/embis.toml` and `signoff run signoff/cdac.toml` from .ci/run | 67fb4c7 | every corner of each row |
+| CI | `signoff run signoff/cdac.toml` and `signoff run signoff/embis.toml` from .ci/run, in a fresh clone with an empty HOME | 458a9d9 | every corner of each row |
+| M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | 458a9d9 | tt, ss_cold, ff_hot, one run each |
 
-`--samples 0` leaves out the mismatch rows, so dac_mismatch_yield and
-comp_offset are the CI figures. The CI run on 67fb4c7 printed every figure of
-the table as the T, M, L and F runs did, and gives the drawn cell's own row
-at every corner. `--corner` judges every row of a bench at the corner given, so the
-bridge runs report bridge_step_typical as missed at ss_cold and ff_hot. Only
-the corners of each row are given in the table.
+signoff's "shielded netlist" is the array extracted again by the shielded
+bench with the MIM planes in their place (doc/bridge.md). The M runs make the
+plots below and printed the same model figures as CI.
 
 ## Other figures
 
-These are printed by the same runs but are held by no row.
+These are printed by the CI run but are held by no row.
 
 | figure | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|
-| SINAD of the ENOB sine | 60.7 dB | 60.9 dB | 60.3 dB | model | M |
-| static DNL, worst code | 0.051 LSB | 0.092 LSB | 0.062 LSB | model | M |
-| static INL, worst code, endpoint | 0.038 LSB | 0.069 LSB | 0.053 LSB | model | M |
-| gain error | -0.001 % | 0.004 % | -0.007 % | model | M |
-| offset | -0.025 LSB | -0.046 LSB | 0.003 LSB | model | M |
-| comparator input noise (.noise estimate) | 198 uV | 165 uV | 245 uV | schematic | M |
-| kT/C of both top nodes, differential | 66 uV | 55 uV | 78 uV | model | M |
-| top node capacitance, one side | 1886 fF | 2156 fF | 1646 fF | netlist | M |
-| preamplifier tail current | 61 uA | 38 uA | 91 uA | schematic | T (bias) |
+| SINAD of the ENOB sine | 60.7 dB | 61.0 dB | 60.3 dB | model | CI |
+| static DNL, worst code | 0.010 LSB | 0.025 LSB | 0.028 LSB | model | CI |
+| static INL, worst code, endpoint | 0.008 LSB | 0.017 LSB | 0.025 LSB | model | CI |
+| gain error | -0.001 % | 0.001 % | -0.003 % | model | CI |
+| offset | -0.001 LSB | -0.009 LSB | 0.011 LSB | model | CI |
+| comparator input noise (.noise estimate) | 198 uV | 165 uV | 245 uV | schematic | CI |
+| kT/C of both top nodes, differential | 66 uV | 55 uV | 78 uV | model | CI |
+| top node capacitance, one side | 1883 fF | 2152 fF | 1642 fF | netlist | CI |
+| preamplifier tail current | 61 uA | 38 uA | 91 uA | schematic | CI (bias) |
 
 The model's static figures hold no noise and no mismatch. Capacitor mismatch
 is covered by the 40 transistor runs of dac_mismatch_yield and by
@@ -243,10 +244,11 @@ figure.
 ![Static DNL and INL of the model at tt](datasheet_linearity.png)
 
 Static DNL and INL of the model at tt from the transitions of the rebuilt
-converter, without noise or mismatch (run M at tt). The spikes at the major
-transitions come from the top coupling of the MSB groups that is out of
-proportion to their units (0.049 fF at most), which no bridge can remove.
-Without it every rollover would read the bridge step of -0.007 LSB.
+converter, without noise or mismatch (run M at tt). The spikes at codes 256
+and 768 come from the top coupling of the MSB groups that is out of
+proportion to their units at those major rollovers (0.020 fF at most), which
+no bridge can remove. Elsewhere a rollover reads the bridge step of signoff's
+extraction, +0.002 LSB.
 
 ![Spectrum of the model at ff_hot](datasheet_spectrum.png)
 
@@ -258,9 +260,11 @@ lies 0.5 dB below full scale, and no window is applied.
 
 Rollover DNL of the 31 rollovers at each corner, the model as lines and the
 transistor DAC on the extracted array as circles (run M, which holds both
-lists). The shift of about -0.05 LSB at ss_cold and +0.06 LSB at ff_hot is
-the drift of C0 against the fixed wiring, and the bridge is centred between
-the two.
+lists). Both read signoff's extraction, which is nominal at every corner, so
+the shift of about -0.015 LSB at ss_cold and +0.025 LSB at ff_hot is the drift
+of C0 against fixed wiring. The bridge is centred on the shielded extraction in
+each corner's own wiring style, where the wiring follows the corner too and
+the predicted steps are +0.005 LSB at ss_cold and -0.008 LSB at ff_hot.
 
 ![Comparator resolve time at ss_cold](datasheet_comparator.png)
 
@@ -269,14 +273,14 @@ the clock edge, from clock to a valid decision, the worse of both polarities,
 each after a large decision of the other sign (schematic). It was made by
 `signoff sim signoff/embis.toml comp --corner ss_cold -j 1 --at
 vsmall=0.01m,0.02m,0.05m,0.1m,0.2m,0.45m,1m,2m,5m,10m,50m --out
-build/datasheet/comp_sweep` on commit e143074. The deck scales its plate step
+build/datasheet/comp_sweep` on commit 458a9d9. The deck scales its plate step
 for 0.9 mV alone, so only that level is scaled and its resolve_ns is the row's
 figure. At the other levels the plate step is left unscaled, the deck prints
 resolve_ns as failed, and the plot takes the rise and fall delays, which the
 deck measures whenever all four decisions are right, against the top
 difference read with the latch held in reset.
 
-The smallest level plotted, 18 uV, resolves in 1.11 ns. An earlier run of the
+The smallest level plotted, 18 uV, resolves in 1.10 ns. An earlier run of the
 same command with vsmall=0.005m added (out folder build/ds/comp_ss_cold) put
 9 uV on top, and there both small trials repeated the previous decision. The
 9 uV run and the two lowest points (18 uV and 37 uV) lie below the simulator's

@@ -70,34 +70,33 @@ coherent sine of 4096 points, 401 cycles, 0.5 dB below full scale, and
 dnl_agreement_lsb, the worst difference over the 31 rollovers between the
 model's DNL and the transistors'.
 
-Figures of the model bench in the `signoff run` of .ci/run on commit 67fb4c7,
-the same as `signoff sim signoff/embis.toml model --corner X` printed before
-(extracted DAC, schematic comparator and bias):
+Figures of the model bench in the `signoff run` of .ci/run in a fresh clone of
+commit 458a9d9 (extracted DAC of the redrawn array, schematic comparator and
+bias, dac deck at signoff's tolerance):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENOB (bits) | 9.795 | 9.828 | 9.723 |
-| SFDR (dB) | 83.31 | 83.49 | 83.47 |
-| rollover DNL, model (LSB) | 0.0506 | 0.0920 | 0.0624 |
-| rollover DNL, transistors (LSB) | 0.0498 | 0.0918 | 0.0696 |
-| agreement (LSB) | 0.0070 | 0.0104 | 0.0072 |
+| ENOB (bits) | 9.790 | 9.832 | 9.717 |
+| SFDR (dB) | 84.42 | 82.80 | 83.18 |
+| rollover DNL, model (LSB) | 0.0101 | 0.0248 | 0.0281 |
+| rollover DNL, transistors (LSB) | 0.0104 | 0.0193 | 0.0352 |
+| agreement (LSB) | 0.0070 | 0.0066 | 0.0071 |
 | comparator noise, .noise estimate (uV rms) | 198 | 165 | 245 |
 | kT/C of both top nodes (uV rms) | 66 | 55 | 78 |
 | preamplifier gain | 5.36 | 4.95 | 4.49 |
 
-The table was taken while the dac deck still set reltol=1e-3 and trtol=20
-after signoff's options. The deck now runs at signoff's tolerance
-(reltol=1e-4, gear integration), and `signoff sim signoff/embis.toml model
---corner tt -j 1` then printed dnl_agreement_lsb = 0.007 (at rollover 4, before
-at rollover 15) with the transistor rollovers at 0.0492 LSB (before 0.0498).
-ss_cold and ff_hot were not rerun. The model takes about 100 s at tt, most of
-it the transistor DAC.
+The model reads signoff's extraction, whose chi (1.1 % at tt) holds the
+coupling that the kit's plane order puts through each capm, so its rollovers
+are those of that extraction, not of the shielded one on which the bridge is
+centred (doc/bridge.md). The model takes about 100 s a corner, most of it the
+transistor DAC.
 
 ### What the agreement row can see
 
-The solver floor was measured once outside CI. The tt run folder of the dac
-bench was run again by hand at reltol=1e-5, with the top plates printed to
-0.1 uV or better. Against reltol=1e-4 no rollover of topp - topn moved by more than
+The solver floor was measured once outside CI, on the array before its
+redraw. The tt run folder of the dac bench was run again by hand at
+reltol=1e-5, with the top plates printed to 0.1 uV or better. Against
+reltol=1e-4 no rollover of topp - topn moved by more than
 0.0002 LSB, and no rollover of one side by more than 0.0003 LSB. With the
 former reltol=1e-3 and trtol=20 the same comparison gave 0.0002 LSB and
 0.0015 LSB. The deck itself prints the top plates to six digits (1 uV near
@@ -133,7 +132,10 @@ at ff_hot (a `signoff sim` of the patched copy), so the enob row fails.
 `make montecarlo` runs the model bench and the 40 mismatch runs of the dac bench
 at ss_cold, then 2000 runs of the model with every MIM sum drawn from the kit's
 mismatch, 0.0047 over the square root of the grown MIM area in um2 (0.0896 % for
-a unit at ss_cold), the two sides independent. On commit e143074:
+a unit at ss_cold), the two sides independent. On commit e143074, the array
+before its redraw, with the dac deck at reltol=1e-3 (not rerun since; the CI
+run on 458a9d9 gives 40 of 40 transistor runs within 0.5 LSB, the worst at
+0.247 LSB):
 
 | | runs | every rollover within 0.5 LSB | worst DNL median | 90 % | largest | midscale mean | midscale sigma |
 |---|---|---|---|---|---|---|---|
