@@ -73,6 +73,9 @@ let fail = 1000
 let ratio = 0
 let quiet2 = fail
 let quiet4 = fail
+let gain2 = 0
+let gain4 = 0
+let cm = 0
 
 * DIVIDER
 * With the clock held low the StrongARM stays in reset and kicks nothing back.
@@ -100,7 +103,27 @@ let quiet2 = read2
 let quiet4 = read4
 destroy all
 
+* SETTLED REFERENCE
+* Small trials alone with the clock held low give the preamplifier's gain at the
+* latch edge with nothing to recover from.
+alterparam vlarge = 0
+reset
+tran 50p 312.5n
+let vd = v(topp) - v(topn)
+let vpre = v(xcomp.pp) - v(xcomp.pn)
+meas tran ref_top2 find vd at=155.5n
+meas tran ref_top4 find vd at=280.5n
+meas tran ref_pre2 find vpre at=155.5n
+meas tran ref_pre4 find vpre at=280.5n
+let gain2 = ref_pre2/ref_top2
+let gain4 = ref_pre4/ref_top4
+let vcmout = (v(xcomp.pp) + v(xcomp.pn))/2
+meas tran ref_cm find vcmout at=155.5n
+let cm = ref_cm
+destroy all
+
 * DECISIONS
+alterparam vlarge = 0.45
 alterparam clkon = 1
 reset
 * A 20 ps step stops at a clock edge with a timestep-too-small error, so the step is 50 ps.
@@ -109,6 +132,9 @@ let vh = v(vdda)[0]/2
 let vd = v(topp) - v(topn)
 meas tran busy2 find vd at=155.5n
 meas tran busy4 find vd at=280.5n
+let vpre = v(xcomp.pp) - v(xcomp.pn)
+meas tran busy_pre2 find vpre at=155.5n
+meas tran busy_pre4 find vpre at=280.5n
 
 * Levels: low after the large negative trial, then right at the end of each small one
 meas tran q1 find v(q) at=124n
@@ -149,6 +175,18 @@ if (ratio < 0.5) | (ratio > 1.05)
   let residue = fail
   let resolve = fail
 end
+* Recovery, input-referred: what the preamplifier shows at the latch edge after a
+* large decision of the other sign, over its settled gain, less the top difference
+let gain = min(gain2, gain4)
+let recovery = fail
+if gain > 1
+  let recovery = max(abs(busy_pre2/gain2 - busy2), abs(busy_pre4/gain4 - busy4))*1e3
+else
+  let gain = 0
+end
+if (ratio < 0.5) | (ratio > 1.05)
+  let recovery = fail
+end
 let pre_min = min(pp_min, pn_min)
 let pre_max = max(pp_max, pn_max)
 echo "divider_ratio = $&ratio"
@@ -158,6 +196,9 @@ echo "preamp_min_v = $&pre_min"
 echo "preamp_max_v = $&pre_max"
 echo "resolve_rise_ns = $&rise"
 echo "resolve_fall_ns = $&fall"
+echo "preamp_cm_v = $&cm"
+echo "preamp_gain = $&gain"
+echo "recovery_residual_mv = $&recovery"
 echo "resolve_ns = $&resolve"
 .endc
 .end
