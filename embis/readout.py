@@ -5,6 +5,7 @@ import re
 
 _LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
 _NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+_WINDOW = re.compile(r"\bfrom=\s*(\S+)\s+to=\s*(\S+)")
 
 
 def log_values(text):
@@ -31,6 +32,23 @@ def log_values(text):
             raise ValueError(f"{name} is printed twice with different values")
         found[name] = value
     return found
+
+
+def log_windows(text):
+    """{name: (from, to)} in seconds of the measures that print their window."""
+    windows = {}
+    for line in text.splitlines():
+        match = _LINE.match(line)
+        if not match:
+            continue
+        window = _WINDOW.search(match[3])
+        if not window:
+            continue
+        name = match[1].lower()
+        if not (_NUMBER.fullmatch(window[1]) and _NUMBER.fullmatch(window[2])):
+            raise ValueError(f"{name} has a garbled window: {line.strip()}")
+        windows[name] = (float(window[1]), float(window[2]))
+    return windows
 
 
 def converter_points(values, count):
