@@ -12,8 +12,9 @@ R10 to R17 come from a review of the first converter's netlists and waveforms
 and of the plan for the drawn core. R18 to R31 come from a review of the
 signed-off converter (netlists, layout, extractions and waveforms) and of the
 plan's sections on extraction over the MIM, the low-power front end and the
-logic repairs. R26, R28 and R30 concern the low-power front end, which is
-not built yet, and have no row here.
+logic repairs. Of R28 only the rebased fault is built. The preamplifier's
+layout script, which is to take its sizes from spice/preamp.spice, waits for
+the drawn front end.
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +315,13 @@ not built yet, and have no row here.
        and sar_flow prints the gating slack at both corners.
      - ``sar_flow`` rows logic_gating_slow and logic_gating_fast (0.980 ns
        and 0.328 ns, both hold, in ``make flow``).
+   * - R26
+     - The power row sums VDDA, VREF and VCM and leaves out VDDD, which feeds
+       the 26 kit buffers inside embis_adc that drive the DAC controls.
+     - minor
+     - The adc bench prints the VDDD power on a line of its own, beside the
+       analog power split by block. VDDD stays outside the power rows.
+     - ``adc`` bench, power_vddd_mw at every corner (2.2 uW at tt).
    * - R27
      - The kit's clock-gate cell ANDs CLK with a latch that is open while CLK
        is low, so on the inverted clock reset cannot clear it (sar_tb with
@@ -321,6 +329,17 @@ not built yet, and have no row here.
      - major
      - The nor2b gate stays and its gating check is constrained (R25).
      - sar_tb, its reset test and sar_flow.
+   * - R28
+     - fault_circuit_model patched the preamplifier loads at 24 um, so its
+       hunk no longer applies once the loads are near 96 um, and the entry
+       would fail as uncaught.
+     - major
+     - The patch is rebased on the 96 um loads (960 um, ten times the
+       resistance). Once the preamplifier is drawn, its layout script takes
+       the load length from spice/preamp.spice and the entry rebuilds it.
+       That second half is not built yet.
+     - The fault in CI (spec:enob; a scratch run of the patched copy read
+       -0.02 bits at ff_hot with a preamplifier gain of 0.0004).
    * - R29
      - The stock extraction is nominal at every corner, so a row comparing it
        with the shielded one in a corner style fails at both extremes by
@@ -330,6 +349,15 @@ not built yet, and have no row here.
        agreement row compares like with like. The corner styles serve the
        centring and the step rows.
      - ``shielded`` bench row shielded_agreement at every corner.
+   * - R30
+     - benches/bias.sp printed startup_us = 1000 for a tail outside 20 uA to
+       200 uA, so a 15-unit tail of 1 uA units (11.5 uA to 25 uA) failed the
+       start-up rows although it starts in 0.15 us.
+     - minor
+     - The window is 5 uA to 50 uA. The bench also prints the bias cell's
+       own supply current and the start-up inverter's output once running.
+     - ``bias`` bench row bias_startup at every corner (tail 15.2 uA,
+       10.0 uA and 21.7 uA at tt, ss_cold and ff_hot).
    * - R31
      - plate4 to plate0 all switch together at each rollover, so five nets
        each at the 0.08 fF limit would add 0.24 LSB to every rollover.
