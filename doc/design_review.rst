@@ -321,7 +321,8 @@ the drawn front end.
      - minor
      - The adc bench prints the VDDD power on a line of its own, beside the
        analog power split by block. VDDD stays outside the power rows.
-     - ``adc`` bench, power_vddd_mw at every corner (2.2 uW at tt).
+     - ``adc`` bench, power_vddd_mw at every corner (2.2 uW at tt in the CI
+       run on commit 601db1d).
    * - R27
      - The kit's clock-gate cell ANDs CLK with a latch that is open while CLK
        is low, so on the inverted clock reset cannot clear it (sar_tb with
@@ -338,8 +339,9 @@ the drawn front end.
        resistance). Once the preamplifier is drawn, its layout script takes
        the load length from spice/preamp.spice and the entry rebuilds it.
        That second half is not built yet.
-     - The fault in CI (spec:enob; a scratch run of the patched copy read
-       -0.02 bits at ff_hot with a preamplifier gain of 0.0004).
+     - fault_circuit_model in CI, caught by spec:enob (-0.017 bits at
+       ff_hot in the CI run on commit 601db1d, preamplifier gain under 0.001
+       at every corner).
    * - R29
      - The stock extraction is nominal at every corner, so a row comparing it
        with the shielded one in a corner style fails at both extremes by
@@ -357,7 +359,8 @@ the drawn front end.
      - The window is 5 uA to 50 uA. The bench also prints the bias cell's
        own supply current and the start-up inverter's output once running.
      - ``bias`` bench row bias_startup at every corner (tail 15.2 uA,
-       10.0 uA and 21.7 uA at tt, ss_cold and ff_hot).
+       10.0 uA and 21.7 uA at tt, ss_cold and ff_hot in the CI run on
+       commit 601db1d).
    * - R31
      - plate4 to plate0 all switch together at each rollover, so five nets
        each at the 0.08 fF limit would add 0.24 LSB to every rollover.

@@ -29,10 +29,15 @@ fast-hot corners, each extracted in its own wiring style (doc/bridge.md).
  vref (0.9 V), vcm (0.45 V) --> both cdac                                          comp_clk, dout[9:0], valid
 ```
 
+The front end draws 15 uA in its preamplifier tail and 1 uA in each bias
+branch, so the converter takes 40 uW of analog power at 1 MS/s at tt, a
+Walden figure of 44 fJ per conversion step at the model's 9.82 bits. Where
+the power goes is in the datasheet's Power section.
+
 ## Results
 
 The figures below come from the `signoff run` of .ci/run in a fresh clone of
-commit 458a9d9 with an empty HOME. They are taken at the corners of the
+commit 601db1d with an empty HOME. They are taken at the corners of the
 limits file: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and
 ff_hot (1.98 V, 85 C, low R and C). The worst corner is named. The DAC array
 in every bench is the extracted layout of layout/cdac.py (capacitance only),
@@ -46,13 +51,14 @@ the kit buffers or the comparator.
 | rollover DNL, 31 rollovers, differential DAC | 0.5 LSB (stretch 0.25) | 0.035 LSB | ff_hot | extracted |
 | same row on the drawn cell alone (signoff/cdac.toml) | 0.5 LSB | 0.035 LSB | ff_hot | extracted |
 | runs with every rollover within 0.5 LSB, 40 mismatch runs | 38 of 40 | 40 of 40 (worst run 0.247 LSB) | ss_cold | extracted |
-| comparator, 0.9 mV to a valid decision | 20 ns | 0.81 ns | ss_cold | array as one MIM |
-| comparator offset sigma, 40 mismatch runs | 5 mV | 3.16 mV | ss_cold | array as one MIM |
+| comparator, 0.9 mV to a valid decision | 20 ns | 0.80 ns | ss_cold | array as one MIM |
+| comparator offset sigma, 40 mismatch runs | 5 mV | 3.55 mV | ss_cold | array as one MIM |
 | whole converter, eight DC levels at 1 MS/s, endpoint error | 1.5 LSB | 0.11 LSB | every corner | extracted |
-| analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.137 mW | tt | extracted |
-| bias start-up after a 1 us ramp | 5 us | 0.04 us | ss_cold | none |
-| model ENOB, 4096-point sine 0.5 dB below full scale | 9.0 bits | 9.72 bits | ff_hot | extracted (model) |
-| model SFDR, the same sine | 66 dB (stretch) | 82.8 dB | ss_cold | extracted (model) |
+| analog power (VDDA, VREF, VCM) at 1 MS/s | 0.4 mW | 0.040 mW | tt | extracted |
+| the same against the power budget | 45 uW | 40.1 uW (44 fJ per conversion step) | tt | extracted |
+| bias start-up after a 1 us ramp | 5 us | 0.63 us | ss_cold | none |
+| model ENOB, 4096-point sine 0.5 dB below full scale | 9.0 bits | 9.78 bits | ff_hot | extracted (model) |
+| model SFDR, the same sine | 66 dB (stretch) | 83.2 dB | tt, ss_cold | extracted (model) |
 | model against the transistor DAC, rollover DNL | 0.2 LSB | 0.007 LSB | ff_hot | extracted |
 | SAR testbench, conversions unlike the reference | 0 | 0 | RTL | none |
 | SAR reset test, unknown output and register bits | 0 | 0 | RTL | none |
@@ -63,7 +69,8 @@ the kit buffers or the comparator.
 | input TG time constant, 0 V to 0.9 V, at 1.62 V | 30 ns | 4.1 ns | ss_cold | extracted load |
 | DAC step error at the comp_clk edge | 0.25 LSB | 0.0012 LSB | ss_cold | extracted |
 | AC weight of d5 against the LSB sub-array, VREF's own path subtracted | 0.2 LSB | 0.036 LSB | ff_hot | extracted |
-| lowest and highest top plate voltage in conversion | -0.3 V, 1.9 V | -0.161 V, 1.036 V | ss_cold | extracted |
+| lowest and highest top plate voltage in conversion | -0.3 V, 1.9 V | -0.164 V, 1.036 V | ss_cold | extracted |
+| preamplifier residue after a full-scale decision of the other sign, input-referred | 0.09 mV | 0.0055 mV | ss_cold | array as one MIM |
 | top coupling to the LSB plate nets, summed | 0.08 fF | 0 fF | every corner | extracted |
 | MSB group top coupling out of proportion, alone and at a major rollover | 0.05 fF | 0.020 fF | every corner | extracted |
 | predicted rollover step, signoff's extraction | 0.02 LSB at tt, 0.105 LSB at the extremes | 0.002 LSB, 0.026 LSB | tt, ff_hot | extracted |
@@ -72,14 +79,16 @@ the kit buffers or the comparator.
 
 The eight converter codes are the ideal ones, floor(vdiff/LSB + 511.5), at
 all three corners, so the 0.11 LSB is the quantisation of the chosen levels.
-The rows below the SAR flow are the project's own, for the design review
-findings (doc/design_review.rst). The drawn cell passes KLayout's and Magic's
+The power budget row and the rows below the SAR flow are the project's own:
+the budget of the low-power front end, and the design review findings
+(doc/design_review.rst). The drawn cell passes KLayout's and Magic's
 DRC and netgen's LVS, and signoff/cdac.toml signs it off (SIGNOFF PASS). The
 four planted faults (tests/faults) are each caught by their row, and the
-verdict of signoff/embis.toml is SIGNOFF PASS. The run took 21 min 24 s on 8
-cores (110 CPU minutes), most of it the 40 mismatch runs of the dac bench,
-each about 100 s of CPU at signoff's tolerance against the 30 s budget
-(doc/notes/dac-bench-tolerance.md).
+verdict of signoff/embis.toml is SIGNOFF PASS. The run took 21 min 53 s on 8
+cores: 1 min 15 s of pytest, 1 min 40 s of the cdac rows, 15 min 47 s of the
+embis rows and 3 min 2 s of the four planted faults. The 40 mismatch runs of
+the dac bench each take about 100 s of CPU at signoff's tolerance against the
+30 s budget (doc/notes/dac-bench-tolerance.md).
 
 signoff's pex extracts metal near a capm as coupling through it, and at
 nominal wiring for every corner, so the shielded bench extracts the array again
@@ -101,16 +110,16 @@ doc/crossings.md. The model's comparator noise is a .noise estimate
 | spice/dac_side.spice | one DAC side as the converter uses it: cdac and its decoders |
 | layout/cdac.py | klayout.db script that draws cdac (`make layout`); layout/picture.py draws doc/cdac_layout.png |
 | layout/magic-mim-planes.patch | the change that the shielded bench makes to a copy of the kit's Magic technology file: the MIM planes between the metals, and the capm given met4's coupling |
-| spice/preamp.spice | PMOS LVT pair with res_high_po loads, tail mirrored from the bias |
+| spice/preamp.spice | PMOS LVT pair with res_high_po loads, 15 uA tail mirrored from the bias |
 | spice/strongarm.spice | StrongARM latch, reset while its clock is low |
 | spice/sr_latch.spice | SR latch holding the decision through the StrongARM reset |
-| spice/bias.spice | constant-gm beta multiplier with a res_high_po resistor and a start-up branch |
+| spice/bias.spice | constant-gm beta multiplier of 1 uA branches with a res_high_po resistor and a start-up branch |
 | spice/comparator.spice | preamp, StrongARM and SR latch |
 | spice/embis_adc.spice | both DAC sides, comparator, bias and the kit buffers that drive the DAC controls |
 | rtl/sar_ctrl.sv | SAR controller with continuous and single-conversion modes (doc/sar_logic.md); rtl/sar_cosim.sv wraps it for ngspice's d_cosim in continuous mode |
 | tests/sar_tb.sv | self-checking testbench and reset test of the controller in Icarus, run by benches/sar_tb.py (`make sar_tb`) |
 | flow/ | the controller through the kit's stock OpenROAD flow on sky130hd (config.mk, constraint.sdc) and its timing at one corner at a time, run by flow/sar_flow.py (`make flow`) |
-| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the extraction with the MIM planes in their place (shielded.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py) and ngspice runs of the command benches (ngspice.py) |
+| embis/ | endpoint fit, DNL and INL (linearity.py), log reading (readout.py), the bridge sizing from a netlist's capacitors (bridge.py), the extraction with the MIM planes in their place (shielded.py), the split-array model (model.py, doc/model.md), sine figures (spectrum.py), the adc bench's power by block (power.py) and ngspice runs of the command benches (ngspice.py) |
 | benches/bridge.py, benches/shielded.py | the bridge figures of signoff's extraction, and of the array extracted again with the MIM planes in their place, in the nominal and the corner's wiring style (doc/bridge.md) |
 | benches/model.py | the model bench: MIM and comparator .noise runs, the transistor DAC on the extraction, and the model's ENOB, SFDR and agreement |
 | scripts/ | what the make targets outside CI run: the bridge centring (bridge_centre.py), the crossings and their corners (crossings.py, crossings.toml), the datasheet plots (datasheet.py), and the model's Monte Carlo and speed (model_montecarlo.py, model_benchmark.py) |

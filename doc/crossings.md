@@ -71,10 +71,57 @@ lines:
 | comp | preamp_min_v |  | -0.481 | -0.431 | -0.636 | -0.749 |
 | comp | preamp_max_v |  | 1.120 | 1.169 | 0.822 | 1.183 |
 
+## Rerun on the low-power front end
+
+After the preamplifier tail went to 15 uA with 96 um loads and the bias units
+to 1 uA (doc/datasheet.md, Power), the comparator, bias and converter benches
+were run again with `python3 scripts/crossings.py --bench comp --bench bias
+--bench adc` on commit 6e00eb1. The DAC's own benches (dac, step, tg, reset)
+hold no front-end device and were not rerun. These figures replace the comp,
+bias and adc lines of the tables above:
+
+| bench | figure | row | ff_hot_lowv | ss_hot_lowv | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| comp | resolve_ns | 20 ns | 0.633 | 0.872 | 0.800 | 0.475 |
+| comp | recovery_residual_mv | 0.09 mV | 0.0023 | 0.0001 | 0.0043 | 0.0080 |
+| comp | kick_residue_mv |  | 0.0009 | 0.0005 | 0.0002 | 0.0007 |
+| comp | preamp_gain |  | 4.93 | 5.61 | 5.39 | 5.01 |
+| comp | preamp_cm_v |  | 0.554 | 0.512 | 0.354 | 0.632 |
+| comp | preamp_min_v |  | -0.515 | -0.449 | -1.022 | -0.910 |
+| comp | preamp_max_v |  | 1.075 | 1.124 | 0.818 | 1.147 |
+| bias | startup_us | 5 us | 0.095 | 0.445 | 0.707 | 0.075 |
+| bias | tail_current_ua |  | 16.2 | 15.7 | 13.5 | 16.2 |
+| bias | bias_supply_ua |  | 1.96 | 1.95 | 1.82 | 2.08 |
+| bias | startup_sense_v |  | 0.0017 | 0.0009 | 0.00003 | 0.0120 |
+| adc | max_error_lsb | 1.5 LSB | 0.1129 | 0.1129 | 0.1128 | 0.1128 |
+| adc | power_mw |  | 0.0398 | 0.0367 | 0.0320 | 0.0513 |
+| adc | power_preamp_uw |  | 26.2 | 25.4 | 21.9 | 32.0 |
+| adc | power_bias_uw |  | 3.2 | 3.2 | 3.0 | 4.1 |
+| adc | power_latch_uw |  | 4.4 | 2.9 | 2.5 | 6.9 |
+| adc | power_rest_uw |  | 1.8 | 1.0 | 0.9 | 3.4 |
+| adc | power_vref_uw |  | 4.3 | 4.3 | 3.8 | 4.9 |
+| adc | power_vddd_mw |  | 0.0019 | 0.0017 | 0.0016 | 0.0035 |
+| adc | top_min_v | -0.3 V | -0.042 | -0.060 | -0.088 | -0.138 |
+| adc | top_max_v | 1.9 V | 1.026 | 1.026 | 1.015 | 0.940 |
+| adc | plate_min_v |  | -0.116 | -0.115 | -0.101 | -0.145 |
+| adc | gate_charge_fc |  | 0.124 | 0.030 | 0.004 | 0.404 |
+
+Every adc code is the ideal one at every crossing. The power rows (power
+and power_budget) are stated at tt only. The crossings configuration runs
+every row at the crossing, so it printed power_budget as missed at
+ff_hot_highrc (0.0513 mW against 0.045 mW), where the high supply and the fast
+process raise the tail and the StrongARM's switching current. On commit 6e00eb1
+the comp bench did not yet list recovery_residual_mv as printed as it is, so
+signoff called the row not measured at ff_hot_lowv and ss_hot_lowv, where the
+figure is 2.3 uV and 0.14 uV; the figures above are the deck's. The slowest
+start-up is 0.71 us at ss_cold_lowrc, against 0.63 us at ss_cold, and the
+bias cell draws at most 2.1 uA at a crossing.
+
 ## Misses
 
-Nothing stopped working or missed a row at the crossings. The lowest top
-voltage is -0.141 V at ff_hot_highrc. Before the pull-down gate of the plate
+Nothing stopped working or missed a row that is held at every corner. The
+lowest top voltage is -0.138 V at ff_hot_highrc on the low-power front end
+(-0.141 V before it). Before the pull-down gate of the plate
 drivers was slowed, top went to -0.312 V at ss_cold_lowrc and -0.339 V at
 ff_hot_highrc on the bit-8 trial after a full-scale input (schematic DAC,
 doc/notes/top-below-ground-on-trials.md).

@@ -159,14 +159,14 @@ there for reference only. The source of a figure is one of:
 | dac_rollover_dnl, worst of 31 rollovers | <= 0.5 LSB | 0.010 | 0.019 | 0.035 | extracted | CI | met |
 | dac_rollover_dnl_stretch | <= 0.25 LSB | 0.010 | 0.019 | 0.035 | extracted | CI | met (stretch) |
 | dac_mismatch_yield, 40 mismatch runs | >= 38 of 40 | | 40 of 40 | | extracted | CI | met |
-| comp_resolve, 0.9 mV to a valid decision | <= 20 ns | | 0.81 ns | | schematic | CI | met |
-| comp_offset, sigma of 40 mismatch runs | <= 5 mV | | 3.16 mV | | schematic | CI | met |
+| comp_resolve, 0.9 mV to a valid decision | <= 20 ns | | 0.80 ns | | schematic | CI | met |
+| comp_offset, sigma of 40 mismatch runs | <= 5 mV | | 3.55 mV | | schematic | CI | met |
 | convert_typical, eight DC levels at 1 MS/s, endpoint error | <= 1.5 LSB | 0.11 | | | extracted | CI | met |
 | convert, the same at every corner | <= 1.5 LSB | 0.11 | 0.11 | 0.11 | extracted | CI | met |
-| power, VDDA, VREF and VCM at 1 MS/s | <= 0.4 mW | 0.137 mW | | | extracted | CI | met |
-| bias_startup, after a 1 us supply ramp | <= 5 us | 0.00 us | 0.04 us | 0.00 us | schematic | CI | met |
-| enob, 4096-point sine 0.5 dB below full scale | >= 9.0 bits | 9.79 | 9.83 | 9.72 | model | CI | met |
-| sfdr, the same sine | >= 66 dB | 84.4 dB | 82.8 dB | 83.2 dB | model | CI | met (stretch) |
+| power, VDDA, VREF and VCM at 1 MS/s | <= 0.4 mW | 0.040 mW | | | extracted | CI | met |
+| bias_startup, after a 1 us supply ramp | <= 5 us | 0.10 us | 0.63 us | 0.06 us | schematic | CI | met |
+| enob, 4096-point sine 0.5 dB below full scale | >= 9.0 bits | 9.82 | 9.85 | 9.78 | model | CI | met |
+| sfdr, the same sine | >= 66 dB | 83.2 dB | 83.2 dB | 84.2 dB | model | CI | met (stretch) |
 | model_agreement, worst rollover DNL difference | <= 0.2 LSB | 0.007 | 0.007 | 0.007 | model against extracted | CI | met |
 | logic_bench, conversions unlike the reference | 0 | 0 | | | RTL | CI | met |
 | logic_reset, unknown output and register bits after reset | 0 | 0 | | | RTL | CI | met |
@@ -181,8 +181,10 @@ there for reference only. The source of a figure is one of:
 | tg_tau, input gate time constant at 1.62 V | <= 30 ns | 3.0 ns | 4.1 ns | 2.5 ns | extracted load | CI | met |
 | dac_step, top error at the comp_clk edge | <= 0.25 LSB | | 0.0012 | | extracted | CI | met |
 | d5_weight, AC weight of d5 against the LSB sub-array, VREF's own path subtracted | <= 0.2 LSB | 0.009 | 0.011 | 0.036 | extracted | CI | met |
-| top_low, lowest top plate voltage in conversion | >= -0.3 V | -0.091 V | -0.161 V | -0.083 V | extracted | CI | met |
-| top_high, highest top plate voltage in conversion | <= 1.9 V | 0.971 V | 1.036 V | 0.950 V | extracted | CI | met |
+| top_low, lowest top plate voltage in conversion | >= -0.3 V | -0.102 V | -0.164 V | -0.101 V | extracted | CI | met |
+| top_high, highest top plate voltage in conversion | <= 1.9 V | 0.970 V | 1.036 V | 0.951 V | extracted | CI | met |
+| power_budget, VDDA, VREF and VCM at 1 MS/s | <= 0.045 mW | 0.040 mW | | | extracted | CI | met |
+| comp_recovery, preamplifier residue at the latch edge after a full-scale decision of the other sign, input-referred | <= 0.09 mV | 0.0002 mV | 0.0055 mV | 0.0054 mV | schematic | CI | met |
 | bridge_top_lsb_coupling, top to plate4 to plate0, summed | <= 0.08 fF | 0 | 0 | 0 | netlist | CI | met |
 | bridge_msb_excess, MSB top coupling out of proportion, alone and at a major rollover | <= 0.05 fF | 0.020 | 0.020 | 0.020 | netlist | CI | met |
 | bridge_step_typical, predicted rollover step, signoff's extraction | <= 0.02 LSB | 0.002 | | | netlist | CI | met |
@@ -206,8 +208,8 @@ worst rollover.
 
 | run | command | commit | corners |
 |---|---|---|---|
-| CI | `signoff run signoff/cdac.toml` and `signoff run signoff/embis.toml` from .ci/run, in a fresh clone with an empty HOME | 458a9d9 | every corner of each row |
-| M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | 458a9d9 | tt, ss_cold, ff_hot, one run each |
+| CI | `signoff run signoff/cdac.toml` and `signoff run signoff/embis.toml` from .ci/run, in a fresh clone with an empty HOME | 601db1d | every corner of each row |
+| M | `signoff sim signoff/embis.toml model --corner CORNER -j 1 --out build/datasheet/model_CORNER`, as run by `make datasheet` | 6e00eb1 | tt, ss_cold, ff_hot, one run each |
 
 signoff's "shielded netlist" is the array extracted again by the shielded
 bench with the MIM planes in their place (doc/bridge.md). The M runs make the
@@ -219,19 +221,80 @@ These are printed by the CI run but are held by no row.
 
 | figure | tt | ss_cold | ff_hot | source | run |
 |---|---|---|---|---|---|
-| SINAD of the ENOB sine | 60.7 dB | 61.0 dB | 60.3 dB | model | CI |
+| SINAD of the ENOB sine | 60.9 dB | 61.1 dB | 60.6 dB | model | CI |
 | static DNL, worst code | 0.010 LSB | 0.025 LSB | 0.028 LSB | model | CI |
 | static INL, worst code, endpoint | 0.008 LSB | 0.017 LSB | 0.025 LSB | model | CI |
 | gain error | -0.001 % | 0.001 % | -0.003 % | model | CI |
 | offset | -0.001 LSB | -0.009 LSB | 0.011 LSB | model | CI |
-| comparator input noise (.noise estimate) | 198 uV | 165 uV | 245 uV | schematic | CI |
+| comparator input noise (.noise estimate) | 166 uV | 139 uV | 205 uV | schematic | CI |
 | kT/C of both top nodes, differential | 66 uV | 55 uV | 78 uV | model | CI |
-| top node capacitance, one side | 1883 fF | 2152 fF | 1642 fF | netlist | CI |
-| preamplifier tail current | 61 uA | 38 uA | 91 uA | schematic | CI (bias) |
+| top node capacitance, one side | 1874 fF | 2148 fF | 1628 fF | netlist | CI |
+| preamplifier tail current, bias bench | 15.2 uA | 10.0 uA | 21.7 uA | schematic | CI (bias) |
+| bias cell supply current, bias bench | 1.91 uA | 1.34 uA | 2.73 uA | schematic | CI (bias) |
+| preamplifier gain, comp bench | 5.80 | 5.44 | 5.06 | schematic | CI (comp) |
+| preamplifier output common mode, comp bench | 0.493 V | 0.350 V | 0.633 V | schematic | CI (comp) |
+| VDDD power of the 26 kit buffers, adc bench | 2.2 uW | 1.6 uW | 3.5 uW | schematic | CI (adc) |
 
 The model's static figures hold no noise and no mismatch. Capacitor mismatch
 is covered by the 40 transistor runs of dac_mismatch_yield and by
 `make montecarlo`.
+
+## Power
+
+Analog power is what VDDA, VREF and VCM deliver while converting at 1 MS/s,
+averaged over seven conversions of the adc bench (eight DC levels of
+alternating sign, the first conversion left out). VDDD, which feeds the 26
+kit buffers inside embis_adc that drive the DAC controls, is printed apart
+and held by no row. The split comes from the drain current of each block's
+supply devices over the same window (embis/power.py, which checks that every
+device of those cells that draws from VDDA is counted once and that the parts
+add up to power_mw). The decoders are what VDDA delivers beyond the named
+blocks: the eleven gate decoders of each DAC side, and leakage. Figures in uW
+from the CI run:
+
+| block | supply | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| preamplifier, 15-unit tail mirrored from the bias | VDDA | 27.4 | 16.3 | 42.8 |
+| bias, two 1 uA branches and the start-up branch | VDDA | 3.4 | 2.2 | 5.4 |
+| StrongARM and SR latch | VDDA | 3.8 | 2.5 | 6.9 |
+| gate decoders and leakage | VDDA | 1.2 | 0.9 | 3.4 |
+| reference, plate drivers charging the array | VREF | 4.3 | 4.8 | 3.8 |
+| common mode, top reset | VCM | 0.0 | 0.0 | 0.0 |
+| analog power, power_mw | | 40.1 | 26.7 | 62.3 |
+| control buffers, apart | VDDD | 2.2 | 1.6 | 3.5 |
+
+The preamplifier's tail is a static current and sets 68 % of the power at tt.
+Its 15.2 uA at tt becomes 10.0 uA at ss_cold and 21.7 uA at ff_hot with the
+bias (beta multiplier with a res_high_po resistor), and the supply moves with
+the corner too, so the power runs from 27 uW to 62 uW. The row power_budget
+holds 45 uW at tt, where the specification's power row is stated. The VCM
+figure is under 0.01 uW at every corner.
+
+The figure of merit is the Walden figure, P / (2^ENOB x fs), with the analog
+power of the adc bench and the model's ENOB of the enob row, both from the CI
+run:
+
+| corner | power | ENOB | Walden figure |
+|---|---|---|---|
+| tt | 40.1 uW | 9.82 bits | 44 fJ per conversion step |
+| ss_cold | 26.7 uW | 9.85 bits | 29 fJ per conversion step |
+| ff_hot, the worst | 62.3 uW | 9.78 bits | 71 fJ per conversion step |
+
+The first front end, with a 60 uA tail, drew 137 uW at tt for 9.79 bits,
+about 155 fJ per step (CI run on commit 458a9d9). The ENOB is the model's,
+with the comparator noise as a .noise estimate, kT/C and no capacitor
+mismatch, for a sine at 98 kHz (doc/model.md), so the figure holds for a held
+or slow input. With VDDD counted as well it is 47 fJ per step at tt.
+
+The preamplifier's output common mode (0.49 V at tt, 0.35 V at ss_cold and
+0.63 V at ff_hot, comp bench) is the StrongARM's input common mode. At each
+corner the comp bench resolves 0.9 mV at that level after a full-scale
+decision of the other sign, so the common mode is inside the StrongARM's
+working range there. The preamplifier's gain is 5.80 at tt, 5.44 at ss_cold
+and 5.06 at ff_hot. After a full-scale decision the preamplifier output comes
+back within 0.0055 mV, input-referred, of its settled value by the next latch
+edge half a cycle later at every corner (row comp_recovery), so no clamp or
+output equalisation is needed.
 
 ## Plots
 
@@ -273,18 +336,18 @@ the clock edge, from clock to a valid decision, the worse of both polarities,
 each after a large decision of the other sign (schematic). It was made by
 `signoff sim signoff/embis.toml comp --corner ss_cold -j 1 --at
 vsmall=0.01m,0.02m,0.05m,0.1m,0.2m,0.45m,1m,2m,5m,10m,50m --out
-build/datasheet/comp_sweep` on commit 458a9d9. The deck scales its plate step
-for 0.9 mV alone, so only that level is scaled and its resolve_ns is the row's
+build/datasheet/comp_sweep` on commit 6e00eb1, with the low-power front end. The deck scales its plate
+step for 0.9 mV alone, so only that level is scaled and its resolve_ns is the row's
 figure. At the other levels the plate step is left unscaled, the deck prints
 resolve_ns as failed, and the plot takes the rise and fall delays, which the
 deck measures whenever all four decisions are right, against the top
 difference read with the latch held in reset.
 
-The smallest level plotted, 18 uV, resolves in 1.10 ns. An earlier run of the
-same command with vsmall=0.005m added (out folder build/ds/comp_ss_cold) put
+The smallest level plotted, 18 uV, resolves in 1.08 ns. An earlier run of the
+same command on the first front end with vsmall=0.005m added (out folder build/ds/comp_ss_cold) put
 9 uV on top, and there both small trials repeated the previous decision. The
 9 uV run and the two lowest points (18 uV and 37 uV) lie below the simulator's
 relative tolerance on the top plates (reltol 1e-4 of 0.45 V, about 45 uV), so
 they show the simulated circuit rather than a property of the comparator. Below about 0.2 mV the
-comparator's own noise (165 uV rms at ss_cold, .noise estimate) decides the
+comparator's own noise (139 uV rms at ss_cold, .noise estimate) decides the
 outcome in any case.

@@ -55,8 +55,8 @@ conversion on each side. The comparator's input-referred noise is a .noise
 estimate: the integrated output noise of the preamplifier into the StrongARM
 input (StrongARM held in reset, 1 kHz to 100 GHz) over the preamplifier's gain.
 ngspice has no periodic noise analysis, so the StrongARM's own noise while it
-regenerates is not in the figure. Divided by the preamplifier's gain of 4.5 to
-5.4 it would be small. One draw is made for every decision. Every draw comes
+regenerates is not in the figure. Divided by the preamplifier's gain of 5.1 to
+5.8 it would be small. One draw is made for every decision. Every draw comes
 from a generator with a fixed seed.
 
 ## Bench
@@ -71,19 +71,28 @@ dnl_agreement_lsb, the worst difference over the 31 rollovers between the
 model's DNL and the transistors'.
 
 Figures of the model bench in the `signoff run` of .ci/run in a fresh clone of
-commit 458a9d9 (extracted DAC of the redrawn array, schematic comparator and
-bias, dac deck at signoff's tolerance):
+commit 601db1d (extracted DAC of the redrawn array, schematic comparator and
+bias of the low-power front end with its 15 uA preamplifier tail, dac deck at
+signoff's tolerance):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENOB (bits) | 9.790 | 9.832 | 9.717 |
-| SFDR (dB) | 84.42 | 82.80 | 83.18 |
+| ENOB (bits) | 9.824 | 9.851 | 9.775 |
+| SFDR (dB) | 83.17 | 83.17 | 84.17 |
 | rollover DNL, model (LSB) | 0.0101 | 0.0248 | 0.0281 |
 | rollover DNL, transistors (LSB) | 0.0104 | 0.0193 | 0.0352 |
 | agreement (LSB) | 0.0070 | 0.0066 | 0.0071 |
-| comparator noise, .noise estimate (uV rms) | 198 | 165 | 245 |
+| comparator noise, .noise estimate (uV rms) | 166 | 139 | 205 |
 | kT/C of both top nodes (uV rms) | 66 | 55 | 78 |
-| preamplifier gain | 5.36 | 4.95 | 4.49 |
+| preamplifier gain | 5.80 | 5.44 | 5.07 |
+
+With the 60 uA tail of the first front end (CI run on commit 458a9d9) the
+noise estimate read 198, 165 and 245 uV and the gain 5.36, 4.95 and 4.49. The
+estimate integrates the output noise over the whole band that the load
+resistance and the StrongARM input set, so it goes as the kT/C of that node
+times (1 + gamma A)/A^2 with gain A, and not with the current itself. The
+quarter tail with four times the load resistance has the higher gain at every
+corner, so the estimate fell and ENOB rose by 0.02 to 0.06 bits.
 
 The model reads signoff's extraction, whose chi (1.1 % at tt) holds the
 coupling that the kit's plane order puts through each capm, so its rollovers
@@ -124,8 +133,11 @@ scale), on one with every odd code missing (8.92 bits), on one missing code
 against its error power, and SFDR with two harmonics in either order.
 
 The planted fault tests/faults/fault_circuit_model.patch draws the preamplifier
-loads 240 um long. The preamplifier's gain falls to 0.002 and ENOB to 2.1 bits
-at ff_hot (a `signoff sim` of the patched copy), so the enob row fails.
+loads 960 um long, ten times the 96 um of the low-power front end. The load
+then drops more than the supply at the 15 uA tail, the pair leaves
+saturation, and the preamplifier's gain falls below 0.001 at every corner.
+ENOB reads 0.71, 2.22 and -0.017 bits at tt, ss_cold and ff_hot in the fault
+run of the CI run on commit 601db1d, so the enob row fails.
 
 ## Monte Carlo
 
