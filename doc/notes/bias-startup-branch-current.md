@@ -14,4 +14,5 @@ takes 0.10 us at tt and 0.63 us at ss_cold after the end of the 1 us ramp.
 
 The single-device figures come from a scratch run of the bias cell alone at tt
 and ff_hot through signoff's corner headers. The others are the bias bench
-(bias_supply_ua, startup_sense_v and startup_us, schematic).
+(bias_supply_ua, startup_sense_v and startup_us, schematic) in the CI run on
+commit 601db1d.

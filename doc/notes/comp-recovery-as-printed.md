@@ -13,6 +13,6 @@ limit that signoff's check for a missing prefix takes it for a slip, and the
 comp bench did not say that the figure is printed as it is.
 
 Fix: the comp bench of signoff/embis.toml lists recovery_residual_mv in
-as_printed (commit 601db1d), as the reset bench does for its errors of a few
-nV. The row, its limit and the deck are unchanged. The CI run on 601db1d read
+as_printed (commit 601db1d), as the reset bench does for its errors of a
+few nV or less. The row, its limit and the deck are unchanged. The CI run on 601db1d read
 0.0002 mV at tt, 0.0055 mV at ss_cold and 0.0054 mV at ff_hot.
