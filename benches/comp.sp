@@ -170,11 +170,6 @@ end
 * Trial size seen on top, and what the earlier decisions left on it
 let trial = min(abs(quiet2), abs(quiet4))*1e3
 let residue = max(abs(busy2 - quiet2), abs(busy4 - quiet4))*1e3
-if (ratio < 0.5) | (ratio > 1.05)
-  let trial = 0
-  let residue = fail
-  let resolve = fail
-end
 * Recovery, input-referred: what the preamplifier shows at the latch edge after a
 * large decision of the other sign, over its settled gain, less the top difference
 let gain = min(gain2, gain4)
@@ -185,6 +180,9 @@ else
   let gain = 0
 end
 if (ratio < 0.5) | (ratio > 1.05)
+  let trial = 0
+  let residue = fail
+  let resolve = fail
   let recovery = fail
 end
 let pre_min = min(pp_min, pn_min)
