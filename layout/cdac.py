@@ -8,17 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-ROOT = Path(__file__).resolve().parents[1]
-
-# LAYERS
-NWELL, DIFF, TAP, POLY, LICON, LI = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20)
-MCON, MET1, VIA1, MET2, VIA2, MET3 = (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20)
-VIA3, MET4, CAPM, NSDM, PSDM, LVTN, NPC = (70, 44), (71, 20), (89, 44), (93, 44), (94, 20), (125, 44), (95, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-# cut, its side, and the half sizes of the pads below and above it
-VIAS = {1: (VIA1, 0.15, (MET1, 0.16, 0.13), (MET2, 0.16, 0.13)),
-        2: (VIA2, 0.2, (MET2, 0.185, 0.14), (MET3, 0.165, 0.165)),
-        3: (VIA3, 0.2, (MET3, 0.19, 0.19), (MET4, 0.165, 0.165))}
+from devices import (CAPM, LVTN, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, ROOT, TAP, VIA1, VIA2, VIA3,
+                     Cell as Base, snap)
 
 # ARRAY GEOMETRY
 UNIT = 5.0        # capm side of a unit
@@ -52,40 +43,10 @@ PMOS_TOP = 16.0   # PMOS diffusions hang from here, the widest is 8 um
 PMOS_BOTTOM = 8.0
 RAIL = {"samp": -0.55, "rst": -1.25, "nplate": 3.3, "vss": 4.6, "nvin": 5.9,
         "pvin": 9.0, "vref": 10.3, "pplate": 11.6}
-PAD_OFFSET = 0.55  # gate contact centre from the diffusion edge
 NTAP_Y, PTAP_Y = 17.4, -1.9
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Cell:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*layer)
-        left, right = sorted((snap(x1), snap(x2)))
-        bottom, top = sorted((snap(y1), snap(y2)))
-        self.cell.shapes(index).insert(db.DBox(left, bottom, right, top))
-
-    def square(self, layer, x, y, side):
-        self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-    def label(self, layer, text, x, y):
-        index = self.layout.layer(*LABEL[layer])
-        self.cell.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-    # VIAS
-    def via(self, level, x, y):
-        """A via cut of the given level with its landing pads above and below."""
-        cut, side, (below, below_x, below_y), (above, above_x, above_y) = VIAS[level]
-        self.square(cut, x, y, side)
-        self.box(below, x - below_x, y - below_y, x + below_x, y + below_y)
-        self.box(above, x - above_x, y - above_y, x + above_x, y + above_y)
-
+class Cell(Base):
     def capm_pad(self, x, y, outward, landing=False):
         """Two via3 cuts inside the capm edge centred on (x, y), with their met4 run out
         to REACH beyond the edge. outward is the edge's normal. A landing adds two cuts
@@ -99,48 +60,6 @@ class Cell:
         for along in [-0.24] + ([REACH - 0.165] if landing else []):
             for across in (-0.2, 0.2):
                 self.square(VIA3, *at(along, across), 0.2)
-
-    # CONTACT COLUMNS
-    def contact_column(self, x, y1, y2):
-        """licon, li, mcon and a met1 strip up a source or drain, centred on x."""
-        count = max(1, int((y2 - y1 - 0.12 + 0.17) // 0.34))
-        start = (y1 + y2) / 2 - (count - 1) * 0.17
-        for k in range(count):
-            self.square(LICON, x, start + k * 0.34, 0.17)
-        low, high = start - 0.085 - 0.08, start + (count - 1) * 0.34 + 0.085 + 0.08
-        self.box(LI, x - 0.085, low, x + 0.085, high)
-        mcons = max(1, int((high - low - 0.16 + 0.19) // 0.36))
-        first = (low + high) / 2 - (mcons - 1) * 0.18
-        for k in range(mcons):
-            self.square(MCON, x, first + k * 0.36, 0.17)
-
-    def gate_contact(self, x, y):
-        self.square(LICON, x, y, 0.17)
-        self.square(POLY, x, y, 0.34)
-        self.square(NPC, x, y, 0.37)
-        self.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-        self.square(MCON, x, y, 0.17)
-        self.box(MET1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
-
-    def mos(self, x, edge, width, length, up, strip_end):
-        """One single-finger transistor with its gate along y.
-
-        The diffusion starts at edge and grows up (NMOS row) or down (PMOS row),
-        the gate contact sits beyond edge, and both source and drain strips run
-        on met1 from edge to strip_end. Returns (source x, gate x, drain x)."""
-        sd = 0.31
-        sign = 1 if up else -1
-        far = edge + sign * width
-        self.box(DIFF, x, edge, x + 2 * sd + length, far)
-        gate_x = x + sd + length / 2
-        pad_y = edge - sign * PAD_OFFSET
-        self.box(POLY, x + sd, far + sign * 0.13, x + sd + length, pad_y)
-        self.gate_contact(gate_x, pad_y)
-        source_x, drain_x = x + 0.145, x + 2 * sd + length - 0.145
-        for strip_x in (source_x, drain_x):
-            self.contact_column(strip_x, min(edge, far), max(edge, far))
-            self.box(MET1, strip_x - 0.13, edge, strip_x + 0.13, strip_end)
-        return source_x, gate_x, drain_x, pad_y
 
 
 # UNIT ARRAY
@@ -327,7 +246,7 @@ def draw_taps(cell, x1, x2):
     # substrate tap along the bottom, joined to the vss rail at the right end
     cell.box(TAP, x1, PTAP_Y - 0.22, x2, PTAP_Y + 0.22)
     cell.box(PSDM, x1 - 0.125, PTAP_Y - 0.325, x2 + 0.125, PTAP_Y + 0.325)
-    tap_row(cell, x1, x2, PTAP_Y)
+    cell.tap_contacts(x1, x2, PTAP_Y)
     cell.box(MET1, x2 - 1.2, PTAP_Y - 0.13, x2 - 0.34, PTAP_Y + 0.13)
     cell.box(MET1, x2 - 0.6, PTAP_Y - 0.13, x2 - 0.34, RAIL["vss"] + 0.1)
     cell.via(1, x2 - 0.47, RAIL["vss"])
@@ -335,21 +254,9 @@ def draw_taps(cell, x1, x2):
     # well tap along the top of the PMOS row, joined to the vref rail at the left end
     cell.box(TAP, x1, NTAP_Y - 0.22, x2, NTAP_Y + 0.22)
     cell.box(NSDM, x1 - 0.125, NTAP_Y - 0.325, x2 + 0.125, NTAP_Y + 0.325)
-    tap_row(cell, x1, x2, NTAP_Y)
+    cell.tap_contacts(x1, x2, NTAP_Y)
     cell.box(MET1, x1 + 0.34, RAIL["vref"] - 0.1, x1 + 0.6, NTAP_Y + 0.13)
     cell.via(1, x1 + 0.47, RAIL["vref"])
-
-
-def tap_row(cell, x1, x2, y):
-    count = int((x2 - x1 - 0.2) // 0.34)
-    for k in range(count):
-        cell.square(LICON, x1 + 0.185 + k * 0.34, y, 0.17)
-    li_end = x1 + 0.185 + (count - 1) * 0.34 + 0.165
-    cell.box(LI, x1 + 0.02, y - 0.085, li_end, y + 0.085)
-    mcons = int((li_end - x1 - 0.25 - 0.085) // 0.36) + 1
-    for k in range(mcons):
-        cell.square(MCON, x1 + 0.25 + k * 0.36, y, 0.17)
-    cell.box(MET1, x1 + 0.1, y - 0.13, x1 + 0.25 + (mcons - 1) * 0.36 + 0.2, y + 0.13)
 
 
 def rail(cell, name, points, x1, x2):
