@@ -111,11 +111,7 @@ bdiptop diptop 0 v=v(dipwin) > 0.5 ? min(v(xadc.topp), v(xadc.topn)) : 1
 .tran 2n {tsamp0+7*tconv+800n}
 .save v(vdiff) v(code) v(valid) v(rst) i(vdda_src) i(vref_src) i(vcm_src)
 .save i(vddd_src)
-.save @m.xadc.xcomp.xpre.xtail.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xadc.xcomp.xsa.xtail.msky130_fd_pr__pfet_01v8_lvt[id] @m.xadc.xcomp.xsa.xinvp.msky130_fd_pr__pfet_01v8[id]
-.save @m.xadc.xcomp.xsr.xq1.msky130_fd_pr__pfet_01v8[id] @m.xadc.xcomp.xsr.xb1.msky130_fd_pr__pfet_01v8[id]
-.save @m.xadc.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xadc.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-.save @m.xadc.xbias.xms1.msky130_fd_pr__pfet_01v8[id]
+.save i(v.xadc.xcomp.vpreamp) i(v.xadc.xcomp.vstrongarm) i(v.xadc.xcomp.vsr_latch) i(v.xadc.vbias)
 .save v(xadc.topp) v(xadc.topn) v(gatep) v(gaten) v(dipp) v(dipn) v(diptop)
 .save v(xadc.xdacp.xarray.plate9) v(xadc.xdacp.xarray.plate8) v(xadc.xdacp.xarray.plate7) v(xadc.xdacp.xarray.plate6) v(xadc.xdacp.xarray.plate5) v(xadc.xdacp.xarray.platex)
 .save v(xadc.xdacn.xarray.plate9) v(xadc.xdacn.xarray.plate8) v(xadc.xdacn.xarray.plate7) v(xadc.xdacn.xarray.plate6) v(xadc.xdacn.xarray.plate5) v(xadc.xdacn.xarray.platex)
@@ -150,17 +146,13 @@ bdiptop diptop 0 v=v(dipwin) > 0.5 ? min(v(xadc.topp), v(xadc.topn)) : 1
 .meas tran power_vddd_mw param='-1e3*vdd*pvddd'
 
 * VDDA BY BLOCK
-* Drain current of each device that feeds a block from vdda, named id_CELL_DEVICE for
-* adc_post.py, which splits the VDDA power by block. A device missing from the
-* netlist reads 0 with to=0 instead of failing, and adc_post.py rejects that window.
-.meas tran id_preamp_xtail avg @m.xadc.xcomp.xpre.xtail.msky130_fd_pr__pfet_01v8_lvt[id] from={power_from} to={power_to}
-.meas tran id_strongarm_xtail avg @m.xadc.xcomp.xsa.xtail.msky130_fd_pr__pfet_01v8_lvt[id] from={power_from} to={power_to}
-.meas tran id_strongarm_xinvp avg @m.xadc.xcomp.xsa.xinvp.msky130_fd_pr__pfet_01v8[id] from={power_from} to={power_to}
-.meas tran id_sr_latch_xq1 avg @m.xadc.xcomp.xsr.xq1.msky130_fd_pr__pfet_01v8[id] from={power_from} to={power_to}
-.meas tran id_sr_latch_xb1 avg @m.xadc.xcomp.xsr.xb1.msky130_fd_pr__pfet_01v8[id] from={power_from} to={power_to}
-.meas tran id_bias_xmp1 avg @m.xadc.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] from={power_from} to={power_to}
-.meas tran id_bias_xmp2 avg @m.xadc.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id] from={power_from} to={power_to}
-.meas tran id_bias_xms1 avg @m.xadc.xbias.xms1.msky130_fd_pr__pfet_01v8[id] from={power_from} to={power_to}
+* Current of each block's supply ammeter, named isupply_CELL for adc_post.py,
+* which splits the VDDA power by block. A vector missing from the run reads 0
+* with to=0 instead of failing, and adc_post.py rejects that window.
+.meas tran isupply_preamp avg i(v.xadc.xcomp.vpreamp) from={power_from} to={power_to}
+.meas tran isupply_strongarm avg i(v.xadc.xcomp.vstrongarm) from={power_from} to={power_to}
+.meas tran isupply_sr_latch avg i(v.xadc.xcomp.vsr_latch) from={power_from} to={power_to}
+.meas tran isupply_bias avg i(v.xadc.vbias) from={power_from} to={power_to}
 * Supply voltages for the split
 .meas tran supply_vdd_v param='vdd'
 .meas tran supply_vref_v param='vref'

@@ -4,7 +4,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from embis import linearity, power, readout  # noqa: E402
 
@@ -17,7 +18,8 @@ def main():
     values = readout.log_values(text)
     levels, codes = readout.converter_points(values, LEVELS)
     errors = linearity.endpoint_errors(levels, codes)
-    blocks = power.block_power(values, readout.log_windows(text), (folder / "cells.spice").read_text())
+    parents = "".join((ROOT / "spice" / name).read_text() for name in ("comparator.spice", "embis_adc.spice"))
+    blocks = power.block_power(values, readout.log_windows(text), (folder / "cells.spice").read_text(), parents)
 
     for index, (level, code, error) in enumerate(zip(levels, codes, errors), 1):
         print(f"conversion {index}: vin {level * 1e3:+9.3f} mV  code {code:4d}  endpoint error {error:+6.2f} LSB")

@@ -1,14 +1,14 @@
-"""Converter power by block, from the supply and device averages of the adc bench."""
+"""Converter power by block, from the supply and ammeter averages of the adc bench."""
 
 import math
 import re
 
-# Block of each cell whose vdda devices the deck averages as id_CELL_DEVICE
+# Block of each cell whose vdda current the deck averages as isupply_CELL
 CELL_BLOCKS = {"preamp": "preamp", "bias": "bias", "strongarm": "latch", "sr_latch": "latch"}
 BLOCKS = ("preamp", "bias", "latch", "rest", "vref", "vcm")
 SUPPLY = "vdda"
 
-_DEVICE = re.compile(r"id_(" + "|".join(sorted(CELL_BLOCKS, key=len, reverse=True)) + r")_(\w+)")
+_CURRENT = re.compile(r"isupply_(\w+)")
 _NEEDED = ("pvdda", "pvref", "pvcm", "power_mw", "supply_vdd_v", "supply_vref_v", "supply_vcm_v")
 
 
@@ -46,89 +46,74 @@ def subcircuit(netlist, cell):
     return body
 
 
-def channel_nodes(words):
-    """Nodes a device passes DC current between: drain and source, or both resistor ends."""
-    name = words[0]
-    if name[0] == "x":
-        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
-        if not models:
-            raise ValueError(f"{name} is not a kit device")
-        nodes, model = words[1:models[0]], words[models[0]]
-        if "fet_" in model and len(nodes) == 4:
-            return (nodes[0], nodes[2])
-        if "__res_" in model and len(nodes) >= 2:
-            return (nodes[0], nodes[1])
-        if "__cap_" in model:
-            return ()
-        raise ValueError(f"{name} ({model}) is a device the power split does not know")
-    if name[0] == "m":
-        return (words[1], words[3])
-    if name[0] == "r":
-        return (words[1], words[2])
-    if name[0] == "c":
-        return ()
-    raise ValueError(f"{name} is a device the power split does not know")
+def ports(netlist, cell):
+    for words in _statements(netlist):
+        words = [word.lower() for word in words]
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
+            return words[2:]
+    raise ValueError(f"subcircuit {cell} is not in the netlist")
 
 
-def check_supply_devices(netlist, measured):
-    """Every current a cell draws from vdda must pass exactly one measured device.
+def subcircuit_names(netlist):
+    return [words[1].lower() for words in _statements(netlist) if words[0].lower() == ".subckt" and len(words) > 1]
 
-    A device with its drain or source on vdda is counted either itself or
-    through the one device in series with it, as the bias resistor feeds the
-    source of xmp2. measured is {cell: {device: current}}.
+
+def check_ammeters(cells, parents):
+    """Every instance of a cell of the split must take vdda through its own 0 V source.
+
+    cells holds the cells' subcircuits, which give the place of the supply port,
+    and parents the subcircuits that instantiate them. The ammeter of CELL is
+    named vCELL, runs from vdda to the instance's supply net, and nothing else
+    touches that net.
     """
-    for cell in CELL_BLOCKS:
-        elements = {words[0]: channel_nodes(words) for words in subcircuit(netlist, cell)}
-        names = set(measured.get(cell, {}))
-        unknown = names - set(elements)
-        if unknown:
-            raise ValueError(f"{cell} holds no device {', '.join(sorted(unknown))}")
-        counted = set()
-        for name, nodes in elements.items():
-            if SUPPLY not in nodes:
-                continue
-            path = [name]
-            inner = [node for node in nodes if node != SUPPLY]
-            if len(inner) == 1:
-                partners = [other for other, theirs in elements.items() if other != name and inner[0] in theirs]
-                if len(partners) == 1:
-                    path.append(partners[0])
-            hits = [device for device in path if device in names]
-            if len(hits) != 1:
-                raise ValueError(
-                    f"the current {cell}.{name} draws from {SUPPLY} passes {len(hits)} measured devices, "
-                    f"not exactly one of {' and '.join(path)}"
-                )
-            counted.update(hits)
-        idle = names - counted
-        if idle:
-            raise ValueError(f"{', '.join(sorted(idle))} in {cell} draws no current from {SUPPLY}")
+    found = dict.fromkeys(CELL_BLOCKS, 0)
+    for parent in subcircuit_names(parents):
+        body = subcircuit(parents, parent)
+        for cell in CELL_BLOCKS:
+            place = ports(cells, cell).index(SUPPLY)
+            for words in body:
+                if words[0][0] != "x" or words[-1] != cell:
+                    continue
+                found[cell] += 1
+                net = words[1 + place]
+                meters = [w for w in body if w[0][0] == "v" and len(w) >= 4 and w[1:3] == [SUPPLY, net]]
+                if net == SUPPLY or len(meters) != 1 or meters[0][0] != f"v{cell}" or meters[0][3] not in ("0", "dc"):
+                    raise ValueError(f"{parent}.{words[0]} ({cell}) takes {SUPPLY} through no ammeter v{cell}")
+                others = [w[0] for w in body if net in w[1:] and w is not words and w is not meters[0]]
+                if others:
+                    raise ValueError(f"{', '.join(others)} in {parent} shares the ammeter net {net} of {cell}")
+    missing = [cell for cell, count in found.items() if count != 1]
+    if missing:
+        raise ValueError(f"{', '.join(missing)} is not instantiated exactly once")
 
 
 # SPLIT
-def device_currents(values, windows):
-    """{cell: {device: amps}} of the id_CELL_DEVICE averages, each over the window of pvdda."""
+def supply_currents(values, windows):
+    """{cell: amps} of the isupply_CELL averages, each over the window of pvdda."""
     if "pvdda" not in windows:
         raise ValueError("pvdda has no averaging window in the log")
     window = windows["pvdda"]
     measured = {}
     for name, value in values.items():
-        if not name.startswith("id_"):
-            continue
-        match = _DEVICE.fullmatch(name)
+        match = _CURRENT.fullmatch(name)
         if not match:
+            continue
+        if match[1] not in CELL_BLOCKS:
             raise ValueError(f"{name} names no cell of the power split")
-        # A device missing from the netlist averages to 0 with to=0 instead of failing.
+        # A vector the run does not have averages to 0 with to=0 instead of failing.
         span = windows.get(name)
         if span is None or not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(span, window)):
             raise ValueError(f"{name} is not averaged over the window of pvdda")
         if not value > 0:
             raise ValueError(f"{name} = {value:g} A does not flow from {SUPPLY} into the cell")
-        measured.setdefault(match[1], {})[match[2]] = value
+        measured[match[1]] = value
+    missing = [cell for cell in CELL_BLOCKS if cell not in measured]
+    if missing:
+        raise ValueError(f"no isupply line for {', '.join(missing)}")
     return measured
 
 
-def block_power(values, windows, netlist):
+def block_power(values, windows, cells, parents):
     """{block: watts} over the window of power_mw, in the order of BLOCKS.
 
     The rest is what VDDA delivers beyond the named blocks (decoders and
@@ -137,13 +122,13 @@ def block_power(values, windows, netlist):
     for name in _NEEDED:
         if name not in values:
             raise ValueError(f"{name} is missing from the log")
-    measured = device_currents(values, windows)
-    check_supply_devices(netlist, measured)
+    measured = supply_currents(values, windows)
+    check_ammeters(cells, parents)
 
     vdd = values["supply_vdd_v"]
     power = dict.fromkeys(BLOCKS, 0.0)
     for cell, block in CELL_BLOCKS.items():
-        power[block] += vdd * sum(measured.get(cell, {}).values())
+        power[block] += vdd * measured[cell]
     vdda = -vdd * values["pvdda"]
     power["rest"] = vdda - power["preamp"] - power["bias"] - power["latch"]
     if power["rest"] < 0:

@@ -44,7 +44,8 @@ xdacn vinn topn midn dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0
 
 * COMPARATOR
 * A trial bit is kept when topp is below topn, so topn goes to the positive input
-xbias pbias vdda vss bias
+xbias pbias vdda_bias vss bias
+vbias vdda vdda_bias 0   ; ammeter of the power by block
 xcomp topn topp clk_b decision decision_b pbias vdda vss comparator
 xbcomp decision vss vss vddd vddd comp sky130_fd_sc_hd__buf_2
 .ends embis_adc

@@ -8,10 +8,11 @@ from embis import power, readout
 CASES = Path(__file__).parent / "cases"
 LOG = (CASES / "adc_power.log").read_text()
 CELLS = (CASES / "adc_power_cells.spice").read_text()
+PARENTS = (CASES / "adc_power_parents.spice").read_text()
 
 
-def split(text=LOG, cells=CELLS):
-    return power.block_power(readout.log_values(text), readout.log_windows(text), cells)
+def split(text=LOG, cells=CELLS, parents=PARENTS):
+    return power.block_power(readout.log_values(text), readout.log_windows(text), cells, parents)
 
 
 # KNOWN ANSWER
@@ -30,17 +31,15 @@ def test_blocks_add_up_to_power_mw():
 
 def test_windows_are_read():
     windows = readout.log_windows(LOG)
-    assert windows["id_bias_xmp2"] == (9.6875e-07, 7.96875e-06)
+    assert windows["isupply_bias"] == (9.6875e-07, 7.96875e-06)
     assert "power_mw" not in windows
 
 
 # MISSING OR GARBLED LINES
-@pytest.mark.parametrize(
-    "name, device", [("id_bias_xmp2", "bias.xrs"), ("id_sr_latch_xb1", "sr_latch.xb1"), ("id_preamp_xtail", "preamp.xtail")]
-)
-def test_missing_device_fails(name, device):
-    text = re.sub(rf"(?m)^{name} .*\n", "", LOG)
-    with pytest.raises(ValueError, match=f"{device} draws from vdda passes 0"):
+@pytest.mark.parametrize("cell", ["bias", "sr_latch", "preamp"])
+def test_missing_ammeter_line_fails(cell):
+    text = re.sub(rf"(?m)^isupply_{cell} .*\n", "", LOG)
+    with pytest.raises(ValueError, match=f"no isupply line for {cell}"):
         split(text)
 
 
@@ -51,36 +50,36 @@ def test_missing_supply_line_fails(name):
         split(text)
 
 
-def test_failed_device_measure_fails():
-    text = re.sub(r"(?m)^id_strongarm_xinvp .*$", "id_strongarm_xinvp  =  failed", LOG)
-    with pytest.raises(ValueError, match="id_strongarm_xinvp"):
+def test_failed_ammeter_measure_fails():
+    text = re.sub(r"(?m)^isupply_strongarm .*$", "isupply_strongarm   =  failed", LOG)
+    with pytest.raises(ValueError, match="isupply_strongarm"):
         split(text)
 
 
-def test_device_missing_from_the_netlist_fails():
+def test_vector_missing_from_the_run_fails():
     # ngspice averages a vector it does not have to 0 and prints to=0
     text = LOG.replace(
-        "id_bias_xms1        =  1.000000e-06 from=  9.687500e-07 to=  7.968750e-06",
-        "id_bias_xms1        =  0.000000e+00 from=  9.687500e-07 to=  0.000000e+00",
+        "isupply_bias        =  5.000000e-06 from=  9.687500e-07 to=  7.968750e-06",
+        "isupply_bias        =  0.000000e+00 from=  9.687500e-07 to=  0.000000e+00",
     )
-    with pytest.raises(ValueError, match="id_bias_xms1"):
+    with pytest.raises(ValueError, match="isupply_bias"):
         split(text)
 
 
 def test_garbled_window_fails():
-    text = LOG.replace("id_bias_xmp1        =  2.000000e-06 from=  9.687500e-07", "id_bias_xmp1        =  2.000000e-06 from=  9.6x")
-    with pytest.raises(ValueError, match="id_bias_xmp1"):
+    text = LOG.replace("isupply_sr_latch    =  1.000000e-06 from=  9.687500e-07", "isupply_sr_latch    =  1.000000e-06 from=  9.6x")
+    with pytest.raises(ValueError, match="isupply_sr_latch"):
         split(text)
 
 
 def test_swapped_sign_fails():
-    text = LOG.replace("id_preamp_xtail     =  1.000000e-05", "id_preamp_xtail     =  -1.000000e-05")
-    with pytest.raises(ValueError, match="id_preamp_xtail"):
+    text = LOG.replace("isupply_preamp      =  1.000000e-05", "isupply_preamp      =  -1.000000e-05")
+    with pytest.raises(ValueError, match="isupply_preamp"):
         split(text)
 
 
-def test_doubled_device_current_fails():
-    text = LOG.replace("id_preamp_xtail     =  1.000000e-05", "id_preamp_xtail     =  2.000000e-05")
+def test_doubled_ammeter_current_fails():
+    text = LOG.replace("isupply_preamp      =  1.000000e-05", "isupply_preamp      =  2.000000e-05")
     with pytest.raises(ValueError, match="more than VDDA"):
         split(text)
 
@@ -92,38 +91,43 @@ def test_power_mw_that_disagrees_fails():
 
 
 def test_unknown_cell_fails():
-    text = LOG + "id_decoder_xap1     =  1.000000e-06 from=  9.687500e-07 to=  7.968750e-06\n"
-    with pytest.raises(ValueError, match="id_decoder_xap1"):
+    text = LOG + "isupply_decoder     =  1.000000e-06 from=  9.687500e-07 to=  7.968750e-06\n"
+    with pytest.raises(ValueError, match="isupply_decoder"):
         split(text)
 
 
 # NETLIST COVERAGE
-def test_new_supply_device_fails():
-    cells = CELLS.replace(".ends preamp", "xkeep tail pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1\n.ends preamp")
-    with pytest.raises(ValueError, match="preamp.xkeep"):
-        split(cells=cells)
+def test_cell_on_vdda_without_ammeter_fails():
+    parents = PARENTS.replace("xbias pbias vdda_bias vss bias", "xbias pbias vdda vss bias")
+    with pytest.raises(ValueError, match="embis_adc.xbias"):
+        split(parents=parents)
 
 
-def test_both_devices_of_a_stack_measured_fails():
-    text = LOG + "id_bias_xms4        =  1.000000e-06 from=  9.687500e-07 to=  7.968750e-06\n"
-    with pytest.raises(ValueError, match="passes 2 measured"):
-        split(text)
+def test_ammeter_of_another_cell_fails():
+    parents = PARENTS.replace("xsa pp pn clk sp sn vdda_strongarm", "xsa pp pn clk sp sn vdda_sr_latch")
+    with pytest.raises(ValueError, match="comparator.xsa"):
+        split(parents=parents)
 
 
-def test_device_off_the_supply_fails():
-    text = LOG + "id_strongarm_xm1    =  1.000000e-06 from=  9.687500e-07 to=  7.968750e-06\n"
-    with pytest.raises(ValueError, match="xm1 in strongarm"):
-        split(text)
+def test_second_load_on_an_ammeter_fails():
+    parents = PARENTS.replace("cwire_pp pp vss 5f", "cwire_pp pp vss 5f\nxkeep tail pbias vdda_preamp vdda_preamp sky130_fd_pr__pfet_01v8_lvt w=4 l=1")
+    with pytest.raises(ValueError, match="xkeep in comparator"):
+        split(parents=parents)
+
+
+def test_ammeter_with_a_voltage_fails():
+    parents = PARENTS.replace("vbias vdda vdda_bias 0", "vbias vdda vdda_bias 0.1")
+    with pytest.raises(ValueError, match="embis_adc.xbias"):
+        split(parents=parents)
 
 
 def test_missing_cell_fails():
-    cells = re.sub(r"(?s)\.subckt sr_latch.*?\.ends sr_latch\n", "", CELLS)
-    with pytest.raises(ValueError, match="sr_latch"):
+    parents = PARENTS.replace("xsr sp sn q q_b vdda_sr_latch vss sr_latch\n", "")
+    with pytest.raises(ValueError, match="sr_latch is not instantiated"):
+        split(parents=parents)
+
+
+def test_supply_port_is_found_by_name():
+    cells = CELLS.replace(".subckt bias pbias vdda vss", ".subckt bias vdda pbias vss")
+    with pytest.raises(ValueError, match="embis_adc.xbias"):
         split(cells=cells)
-
-
-def test_series_devices_of_the_bias():
-    elements = {words[0]: power.channel_nodes(words) for words in power.subcircuit(CELLS, "bias")}
-    assert elements["xrs"] == ("src", "vdda")
-    assert elements["xmp2"] == ("nbias", "src")
-    assert elements["xms4"] == ("stack", "vdda")
