@@ -20,14 +20,17 @@ sar_tb:
 	$(PYTHON) benches/sar_tb.py --out build/sar_tb
 
 # LAYOUT
-layout: build/cdac.gds
+# Each drawn cell takes its sizes from its own SPICE file
+DRAWN = cdac preamp strongarm sr_latch bias
 
-build/cdac.gds: layout/cdac.py spice/cdac.spice
-	$(PYTHON) layout/cdac.py build/cdac.gds
+layout: $(DRAWN:%=build/%.gds)
 
-# Picture of the drawn cell for the documents
+build/%.gds: layout/%.py layout/devices.py spice/%.spice
+	$(PYTHON) layout/$*.py $@
+
+# Pictures of the drawn cells for the documents
 picture: layout
-	$(PYTHON) layout/picture.py build/cdac.gds doc/cdac_layout.png
+	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/$$cell.gds doc/$${cell}_layout.png; done
 
 # BRIDGE CENTRING
 # The shielded bench at ss_cold (hrhc) and ff_hot (lrlc), then the MIM whose
@@ -52,6 +55,8 @@ pytest: rtl layout
 
 test: pytest
 	$(SIGNOFF) run signoff/cdac.toml
+	$(SIGNOFF) run signoff/comparator.toml
+	$(SIGNOFF) run signoff/bias.toml
 	$(SIGNOFF) run signoff/embis.toml
 
 # CROSSINGS

@@ -111,7 +111,9 @@ let ratio = (tophi - toplo)/(hi - lo)
 if fail = 1
   let offset = 1000
 end
+let offset_abs = abs(offset)
 echo "divider_ratio = $&ratio"
 echo "offset_mv = $&offset"
+echo "offset_abs_mv = $&offset_abs"
 .endc
 .end

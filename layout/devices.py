@@ -1,5 +1,4 @@
 """Shapes and devices that the layout scripts share."""
-import re
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +15,9 @@ LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)
 VIAS = {1: (VIA1, 0.15, (MET1, 0.16, 0.13), (MET2, 0.16, 0.13)),
         2: (VIA2, 0.2, (MET2, 0.185, 0.14), (MET3, 0.165, 0.165)),
         3: (VIA3, 0.2, (MET3, 0.19, 0.19), (MET4, 0.165, 0.165))}
+
+# POLY RESISTORS
+HEAD = 2.08       # poly beyond the body at each end, around the 2 um contact slot
 
 # TRANSISTOR ROWS
 END = 0.29        # outer source or drain, its contact 0.145 from the edge
@@ -136,16 +138,11 @@ class Cell:
         diffusion, in the row that rows gives each net (0 nearest), joined on
         met1 and, for a single net, by a poly strap. Returns a Row."""
         rows = rows or {net: 0 for net in gates}
-        pitch = length + GAP
-        right = x + 2 * END + len(gates) * length + (len(gates) - 1) * GAP
+        columns, gate_x, right = self.diffusion(x, y, width, length, len(gates))
         top = y + width
-        self.box(DIFF, x, y, right, top)
-        columns = [x + END / 2 + k * pitch for k in range(len(gates) + 1)]
-        columns[0], columns[-1] = x + 0.145, right - 0.145
         for column in columns:
             self.contact_column(column, y, top)
             self.box(MET1, column - 0.13, y, column + 0.13, top)
-        gate_x = [x + END + length / 2 + k * pitch for k in range(len(gates))]
         pads = {}
         for gx, net in zip(gate_x, gates):
             pad_y = top + PAD_RISE + rows[net] * PAD_PITCH
@@ -159,6 +156,17 @@ class Cell:
             if len(set(gates)) == 1:
                 self.box(POLY, min(xs) - length / 2, pad_y - 0.17, max(xs) + length / 2, pad_y + 0.17)
         return Row(columns, gate_x, y, top, right, pads)
+
+    def diffusion(self, x, y, width, length, count):
+        """The diffusion of count fingers. Returns the centres of its source and
+        drain columns and of its gates, and its right edge."""
+        pitch = length + GAP
+        right = x + 2 * END + count * length + (count - 1) * GAP
+        self.box(DIFF, x, y, right, y + width)
+        columns = [x + END / 2 + k * pitch for k in range(count + 1)]
+        columns[0], columns[-1] = x + 0.145, right - 0.145
+        gate_x = [x + END + length / 2 + k * pitch for k in range(count)]
+        return columns, gate_x, right
 
     def implant(self, layer, x1, y1, x2, y2, margin):
         self.box(layer, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
@@ -195,10 +203,9 @@ class Cell:
         """res_high_po body of width x length standing on (x, y), a 2 um contact
         slot at each end. Returns the centres of the bottom and top contact heads
         on met1."""
-        head = 2.08
-        top = y + 2 * head + length
+        top = y + 2 * HEAD + length
         self.box(POLY, x, y, x + width, top)
-        self.box(POLYRES, x, y + head, x + width, y + head + length)
+        self.box(POLYRES, x, y + HEAD, x + width, y + HEAD + length)
         self.box(RPM, x - 0.46, y - 0.2, x + width + 0.46, top + 0.2)
         self.implant(PSDM, x, y, x + width, top, 0.11)
         self.implant(NPC, x, y, x + width, top, 0.095)
@@ -211,6 +218,28 @@ class Cell:
                 self.square(MCON, centre, low + 0.1 + k * 0.36, 0.17)
             self.box(MET1, centre - 0.125, low - 0.055, centre + 0.125, low + 2.055)
             heads.append((centre, low + 1.0))
+        return heads
+
+    def resistor_across(self, x, y, width, length, implants=True):
+        """The same body lying along x from (x, y). Without implants the caller
+        covers a whole array with one RPM, PSDM and NPC, since separate ones at a
+        tight pitch break the implant spacing. Returns the left and right heads."""
+        right = x + 2 * HEAD + length
+        self.box(POLY, x, y, right, y + width)
+        self.box(POLYRES, x + HEAD, y, x + HEAD + length, y + width)
+        if implants:
+            self.box(RPM, x - 0.2, y - 0.46, right + 0.2, y + width + 0.46)
+            self.implant(PSDM, x, y, right, y + width, 0.11)
+            self.implant(NPC, x, y, right, y + width, 0.095)
+        centre = y + width / 2
+        heads = []
+        for low in (x + 0.08, right - 0.08 - 2.0):
+            self.box(LICON, low, centre - 0.095, low + 2.0, centre + 0.095)
+            self.box(LI, low - 0.08, y, low + 2.08, y + width)
+            for k in range(6):
+                self.square(MCON, low + 0.1 + k * 0.36, centre, 0.17)
+            self.box(MET1, low - 0.055, centre - 0.125, low + 2.055, centre + 0.125)
+            heads.append((low + 1.0, centre))
         return heads
 
 

@@ -1,4 +1,4 @@
-"""PNG of the drawn DAC side for the documents.
+"""PNG of a drawn cell for the documents.
 
 Usage: python3 layout/picture.py build/cdac.gds doc/cdac_layout.png
 """
@@ -12,6 +12,7 @@ SHOWN = [
     ((64, 20), "nwell", 0x80c080, 0),
     ((65, 20), "diff", 0x30b030, 0),
     ((66, 20), "poly", 0xd03030, 0),
+    ((67, 20), "li", 0xa0a0ff, 0),
     ((68, 20), "met1", 0x4060ff, 0),
     ((69, 20), "met2", 0xc040c0, 0),
     ((70, 20), "met3", 0x30c0c0, 0),
@@ -38,7 +39,11 @@ def main(gds, png):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1400, 620)
+
+    # The longer side gets 1400 pixels
+    box = view.cellview(index).layout().top_cell().dbbox()
+    scale = 1400 / max(box.width(), box.height())
+    view.save_image(png, max(200, round(box.width() * scale)), max(200, round(box.height() * scale)))
 
 
 if __name__ == "__main__":

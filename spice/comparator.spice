@@ -16,9 +16,14 @@ vstrongarm vdda vdda_strongarm 0
 vsr_latch vdda vdda_sr_latch 0
 
 * WIRE LOAD ESTIMATES
-cwire_inp inp vss 10f
-cwire_inn inn vss 10f
-cwire_pp pp vss 5f
-cwire_pn pn vss 5f
+* The nets between the drawn leaves, as met3 at 0.086 fF/um (area and fringe of a
+* 0.3 um strip in the nominal extraction style): about 10 um from the spine of
+* each DAC side to the preamplifier's input edge, and about 5 um from the
+* preamplifier's outputs to the StrongARM's input bars with the latch turned to
+* face them. The StrongARM outputs land on the SR latch inputs directly.
+cwire_inp inp vss 1f
+cwire_inn inn vss 1f
+cwire_pp pp vss 0.5f
+cwire_pn pn vss 0.5f
 
 .ends comparator
