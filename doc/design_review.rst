@@ -12,9 +12,7 @@ R10 to R17 come from a review of the first converter's netlists and waveforms
 and of the plan for the drawn core. R18 to R31 come from a review of the
 signed-off converter (netlists, layout, extractions and waveforms) and of the
 plan's sections on extraction over the MIM, the low-power front end and the
-logic repairs. Of R28 only the rebased fault is built. The preamplifier's
-layout script, which is to take its sizes from spice/preamp.spice, waits for
-the drawn front end.
+logic repairs.
 
 .. list-table::
    :header-rows: 1
@@ -336,12 +334,13 @@ the drawn front end.
        would fail as uncaught.
      - major
      - The patch is rebased on the 96 um loads (960 um, ten times the
-       resistance). Once the preamplifier is drawn, its layout script takes
-       the load length from spice/preamp.spice and the entry rebuilds it.
-       That second half is not built yet.
-     - fault_circuit_model in CI, caught by spec:enob (-0.017 bits at
-       ff_hot in the CI run on commit 601db1d, preamplifier gain under 0.001
-       at every corner).
+       resistance). layout/preamp.py takes every size from
+       spice/preamp.spice, the loads as four series segments of l/4 each,
+       and the entry rebuilds build/preamp.gds, so the patched length reaches
+       the extraction that every bench simulates.
+     - fault_circuit_model in CI, caught by spec:enob (-0.009 bits at
+       ff_hot in the CI run on commit e95ea83, whose extraction held the
+       960 um loads, preamplifier gain 0.001 or less at every corner).
    * - R29
      - The stock extraction is nominal at every corner, so a row comparing it
        with the shielded one in a corner style fails at both extremes by

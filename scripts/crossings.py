@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from embis.readout import log_values  # noqa: E402
 
 CONFIG = "scripts/crossings.toml"
-BENCHES = ["dac", "step", "tg", "reset", "comp", "bias", "adc"]
+BENCHES = ["dac", "step", "tg", "reset", "comp", "comp_offset", "bias", "adc"]
 CORNERS = ["ff_hot_lowv", "ss_hot_lowv", "ss_cold_lowrc", "ff_hot_highrc"]
 OUT = ROOT / "build" / "crossings"
 WORKERS = 3

@@ -117,11 +117,57 @@ figure is 2.3 uV and 0.14 uV; the figures above are the deck's. The slowest
 start-up is 0.71 us at ss_cold_lowrc, against 0.63 us at ss_cold, and the
 bias cell draws at most 2.1 uA at a crossing.
 
+## Rerun on the drawn front end
+
+With every analog leaf drawn and extracted (doc/datasheet.md, Layout), the
+comparator, bias and converter benches and the comparator's offset bench were
+run again with `python3 scripts/crossings.py --bench comp --bench comp_offset
+--bench bias --bench adc` on commit e95ea83, with comp_offset added to the
+script's list of benches. The DAC's own benches were not rerun. These figures
+replace the comp, bias and adc lines of the tables above:
+
+| bench | figure | row | ff_hot_lowv | ss_hot_lowv | ss_cold_lowrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|
+| comp | resolve_ns | 20 ns | 0.934 | 1.307 | 1.271 | 0.707 |
+| comp | recovery_residual_mv | 0.09 mV | 0.0168 | 0.0013 | 0.0285 | 0.0455 |
+| comp | kick_residue_mv |  | 0.0004 | 0.0006 | 0.0006 | 0.0001 |
+| comp | preamp_gain |  | 4.82 | 5.52 | 5.23 | 4.73 |
+| comp | preamp_cm_v |  | 0.574 | 0.494 | 0.337 | 0.655 |
+| comp | preamp_min_v |  | -0.331 | -0.517 | -0.914 | -0.692 |
+| comp | preamp_max_v |  | 1.071 | 1.058 | 0.826 | 1.144 |
+| comp_offset | offset_abs_mv, no mismatch | 0.3 mV | 0.127 | 0.043 | 0.042 | 0.215 |
+| bias | startup_us | 5 us | 0.125 | 0.275 | 0.981 | 0.125 |
+| bias | tail_current_ua |  | 16.3 | 14.6 | 12.4 | 16.3 |
+| bias | bias_supply_ua |  | 1.92 | 1.86 | 1.73 | 2.05 |
+| bias | startup_sense_v |  | 0.0018 | 0.0010 | 0.00004 | 0.0122 |
+| adc | max_error_lsb | 1.5 LSB | 0.1128 | 0.1129 | 0.1128 | 0.1128 |
+| adc | power_mw |  | 0.0406 | 0.0356 | 0.0309 | 0.0526 |
+| adc | power_preamp_uw |  | 26.3 | 23.7 | 20.2 | 32.2 |
+| adc | power_bias_uw |  | 3.1 | 3.0 | 2.8 | 4.1 |
+| adc | power_latch_uw |  | 5.0 | 3.6 | 3.2 | 7.9 |
+| adc | power_rest_uw |  | 1.9 | 1.1 | 1.0 | 3.5 |
+| adc | power_vref_uw |  | 4.3 | 4.3 | 3.8 | 4.9 |
+| adc | power_vddd_mw |  | 0.0020 | 0.0019 | 0.0018 | 0.0037 |
+| adc | top_min_v | -0.3 V | -0.037 | -0.057 | -0.085 | -0.131 |
+| adc | top_max_v | 1.9 V | 1.024 | 1.025 | 1.014 | 0.936 |
+| adc | plate_min_v |  | -0.119 | -0.117 | -0.100 | -0.144 |
+| adc | gate_charge_fc |  | 0.138 | 0.054 | 0.022 | 0.435 |
+
+Every adc code is the ideal one at every crossing, and every row is met but
+power_budget at ff_hot_highrc (0.0526 mW against 0.045 mW), a row stated at tt
+only. The script's table could not read the comp_offset logs, because the
+bisection prints its top difference (vdread) once a step and the log reader
+refuses a name printed twice with different values, so the comp_offset line
+above is taken from signoff's row lines of the same runs. The drawn
+comparator's offset without mismatch is largest at ff_hot_highrc, 0.215 mV
+against 0.126 mV at ff_hot. The slowest start-up is 0.98 us at
+ss_cold_lowrc, against 0.99 us at ss_cold.
+
 ## Misses
 
 Nothing stopped working or missed a row that is held at every corner. The
-lowest top voltage is -0.138 V at ff_hot_highrc on the low-power front end
-(-0.141 V before it). Before the pull-down gate of the plate
+lowest top voltage is -0.131 V at ff_hot_highrc on the drawn front end
+(-0.138 V on its schematic, -0.141 V before the low-power front end). Before the pull-down gate of the plate
 drivers was slowed, top went to -0.312 V at ss_cold_lowrc and -0.339 V at
 ff_hot_highrc on the bit-8 trial after a full-scale input (schematic DAC,
 doc/notes/top-below-ground-on-trials.md).

@@ -71,20 +71,25 @@ dnl_agreement_lsb, the worst difference over the 31 rollovers between the
 model's DNL and the transistors'.
 
 Figures of the model bench in the `signoff run` of .ci/run in a fresh clone of
-commit 601db1d (extracted DAC of the redrawn array, schematic comparator and
-bias of the low-power front end with its 15 uA preamplifier tail, dac deck at
-signoff's tolerance):
+commit e95ea83 (every analog leaf extracted: the redrawn array, and the drawn
+comparator and bias of the low-power front end with its 15 uA preamplifier
+tail; dac deck at signoff's tolerance):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ENOB (bits) | 9.824 | 9.851 | 9.775 |
-| SFDR (dB) | 83.17 | 83.17 | 84.17 |
+| ENOB (bits) | 9.838 | 9.861 | 9.801 |
+| SFDR (dB) | 82.54 | 83.13 | 83.68 |
 | rollover DNL, model (LSB) | 0.0101 | 0.0248 | 0.0281 |
 | rollover DNL, transistors (LSB) | 0.0104 | 0.0193 | 0.0352 |
 | agreement (LSB) | 0.0070 | 0.0066 | 0.0071 |
-| comparator noise, .noise estimate (uV rms) | 166 | 139 | 205 |
+| comparator noise, .noise estimate (uV rms) | 145 | 125 | 183 |
 | kT/C of both top nodes (uV rms) | 66 | 55 | 78 |
-| preamplifier gain | 5.80 | 5.44 | 5.07 |
+| preamplifier gain | 5.81 | 5.29 | 4.85 |
+
+On the schematic front end (CI run on commit 601db1d) the noise estimate read
+166, 139 and 205 uV at gains of 5.80, 5.44 and 5.07. The drawn front end puts
+about 13 fF of wiring on each preamplifier output, which narrows the band of
+its output noise at the same gain at tt.
 
 With the 60 uA tail of the first front end (CI run on commit 458a9d9) the
 noise estimate read 198, 165 and 245 uV and the gain 5.36, 4.95 and 4.49. The
@@ -133,11 +138,13 @@ scale), on one with every odd code missing (8.92 bits), on one missing code
 against its error power, and SFDR with two harmonics in either order.
 
 The planted fault tests/faults/fault_circuit_model.patch draws the preamplifier
-loads 960 um long, ten times the 96 um of the low-power front end. The load
-then drops more than the supply at the 15 uA tail, the pair leaves
-saturation, and the preamplifier's gain falls below 0.001 at every corner.
-ENOB reads 0.71, 2.22 and -0.017 bits at tt, ss_cold and ff_hot in the fault
-run of the CI run on commit 601db1d, so the enob row fails.
+loads 960 um long, ten times the 96 um of the low-power front end. Its entry
+rebuilds build/preamp.gds from the patched schematic, so the extraction that
+the model bench simulates carries four 240 um segments a load. The load then
+drops more than the supply at the 15 uA tail, the pair leaves saturation, and
+the preamplifier's gain falls to 0.001 or less at every corner. ENOB reads
+0.71, 2.25 and -0.009 bits at tt, ss_cold and ff_hot in the fault run of the
+CI run on commit e95ea83, so the enob row fails.
 
 ## Monte Carlo
 
