@@ -16,7 +16,7 @@ _NEEDED = ("pvdda", "pvref", "pvcm", "power_mw", "supply_vdd_v", "supply_vref_v"
 def _statements(netlist):
     statements = []
     for line in netlist.splitlines():
-        words = line.split()
+        words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
             continue
         if words[0] == "+" and statements:
@@ -66,18 +66,23 @@ def check_ammeters(cells, parents):
     named vCELL, runs from vdda to the instance's supply net, and nothing else
     touches that net.
     """
+    places = {}
+    for cell in CELL_BLOCKS:
+        names = ports(cells, cell)
+        if SUPPLY not in names:
+            raise ValueError(f"subcircuit {cell} has no port {SUPPLY}")
+        places[cell] = names.index(SUPPLY)
     found = dict.fromkeys(CELL_BLOCKS, 0)
     for parent in subcircuit_names(parents):
         body = subcircuit(parents, parent)
-        for cell in CELL_BLOCKS:
-            place = ports(cells, cell).index(SUPPLY)
+        for cell, place in places.items():
             for words in body:
                 if words[0][0] != "x" or words[-1] != cell:
                     continue
                 found[cell] += 1
                 net = words[1 + place]
-                meters = [w for w in body if w[0][0] == "v" and len(w) >= 4 and w[1:3] == [SUPPLY, net]]
-                if net == SUPPLY or len(meters) != 1 or meters[0][0] != f"v{cell}" or meters[0][3] not in ("0", "dc"):
+                meters = [w for w in body if w[0][0] == "v" and w[1:3] == [SUPPLY, net]]
+                if net == SUPPLY or len(meters) != 1 or meters[0][0] != f"v{cell}" or meters[0][3:] not in (["0"], ["dc", "0"]):
                     raise ValueError(f"{parent}.{words[0]} ({cell}) takes {SUPPLY} through no ammeter v{cell}")
                 others = [w[0] for w in body if net in w[1:] and w is not words and w is not meters[0]]
                 if others:

@@ -84,11 +84,6 @@ class Cell:
         self.box(below, x - below_x, y - below_y, x + below_x, y + below_y)
         self.box(above, x - above_x, y - above_y, x + above_x, y + above_y)
 
-    def stack(self, x, y, top_level):
-        """Vias from met1 up to the metal above top_level."""
-        for level in range(1, top_level + 1):
-            self.via(level, x, y)
-
     # CONTACT COLUMNS
     def contact_column(self, x, y1, y2):
         """licon, li, mcon and a met1 strip up a source or drain, centred on x."""
@@ -199,31 +194,11 @@ class Cell:
         self.box(MET1, x1 + 0.1, y - 0.13, x1 + 0.25 + (mcons - 1) * 0.36 + 0.2, y + 0.13)
 
     # POLY RESISTORS
-    def resistor(self, x, y, width, length):
-        """res_high_po body of width x length standing on (x, y), a 2 um contact
-        slot at each end. Returns the centres of the bottom and top contact heads
-        on met1."""
-        top = y + 2 * HEAD + length
-        self.box(POLY, x, y, x + width, top)
-        self.box(POLYRES, x, y + HEAD, x + width, y + HEAD + length)
-        self.box(RPM, x - 0.46, y - 0.2, x + width + 0.46, top + 0.2)
-        self.implant(PSDM, x, y, x + width, top, 0.11)
-        self.implant(NPC, x, y, x + width, top, 0.095)
-        centre = x + width / 2
-        heads = []
-        for low in (y + 0.08, top - 0.08 - 2.0):
-            self.box(LICON, centre - 0.095, low, centre + 0.095, low + 2.0)
-            self.box(LI, x, low - 0.08, x + width, low + 2.08)
-            for k in range(6):
-                self.square(MCON, centre, low + 0.1 + k * 0.36, 0.17)
-            self.box(MET1, centre - 0.125, low - 0.055, centre + 0.125, low + 2.055)
-            heads.append((centre, low + 1.0))
-        return heads
-
     def resistor_across(self, x, y, width, length, implants=True):
-        """The same body lying along x from (x, y). Without implants the caller
-        covers a whole array with one RPM, PSDM and NPC, since separate ones at a
-        tight pitch break the implant spacing. Returns the left and right heads."""
+        """res_high_po body of width x length lying along x from (x, y), a 2 um
+        contact slot at each end. Without implants the caller covers a whole
+        array with one RPM, PSDM and NPC, since separate ones at a tight pitch
+        break the implant spacing. Returns the left and right heads on met1."""
         right = x + 2 * HEAD + length
         self.box(POLY, x, y, right, y + width)
         self.box(POLYRES, x + HEAD, y, x + HEAD + length, y + width)

@@ -115,10 +115,27 @@ def test_second_load_on_an_ammeter_fails():
         split(parents=parents)
 
 
-def test_ammeter_with_a_voltage_fails():
-    parents = PARENTS.replace("vbias vdda vdda_bias 0", "vbias vdda vdda_bias 0.1")
+@pytest.mark.parametrize("value", ["0.1", "dc 0.1", "dc"])
+def test_ammeter_with_a_voltage_fails(value):
+    parents = PARENTS.replace("vbias vdda vdda_bias 0", f"vbias vdda vdda_bias {value}")
     with pytest.raises(ValueError, match="embis_adc.xbias"):
         split(parents=parents)
+
+
+def test_ammeter_with_a_comment():
+    parents = PARENTS.replace("vbias vdda vdda_bias 0", "vbias vdda vdda_bias 0   ; ammeter")
+    assert split(parents=parents)["bias"] * 1e6 == pytest.approx(9.0, abs=1e-9)
+
+
+def test_ammeter_written_with_dc():
+    parents = PARENTS.replace("vbias vdda vdda_bias 0", "vbias vdda vdda_bias dc 0")
+    assert split(parents=parents)["bias"] * 1e6 == pytest.approx(9.0, abs=1e-9)
+
+
+def test_cell_without_supply_port_fails():
+    cells = CELLS.replace(".subckt bias pbias vdda vss", ".subckt bias pbias vcc vss")
+    with pytest.raises(ValueError, match="bias has no port vdda"):
+        split(cells=cells)
 
 
 def test_missing_cell_fails():
