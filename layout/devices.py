@@ -97,6 +97,7 @@ class Cell:
         first = (low + high) / 2 - (mcons - 1) * 0.18
         for k in range(mcons):
             self.square(MCON, x, first + k * 0.36, 0.17)
+        self.box(MET1, x - 0.13, y1, x + 0.13, y2)
 
     def gate_contact(self, x, y):
         self.square(LICON, x, y, 0.17)
@@ -137,7 +138,6 @@ class Cell:
         top = y + width
         for column in columns:
             self.contact_column(column, y, top)
-            self.box(MET1, column - 0.13, y, column + 0.13, top)
         pads = {}
         for gx, net in zip(gate_x, gates):
             pad_y = top + PAD_RISE + rows[net] * PAD_PITCH

@@ -48,7 +48,6 @@ class Cell(Base):
                 self.window_column(column, y, top, windows[k])
             else:
                 self.contact_column(column, y, top)
-                self.box(MET1, column - 0.13, y, column + 0.13, top)
         found = {}
         for gx, net in zip(gate_x, gates):
             levels = [pad_level(y, top, side, level) for side, level in pads[net]]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from devices import (DIFF, GAP, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, Cell as Base, size, snap,
+from devices import (DIFF, GAP, MET1, MET2, MET3, NSDM, NWELL, POLY, PSDM, Cell, size, snap,
                      spice_devices)
 
 # ROWS, BOTTOM UP
@@ -31,13 +31,6 @@ LIFT = 0.25
 # Each NOR gate as drawn on the left: PMOS vdda | r | qm | q_b | q, NMOS q | r | vss | q_b | q.
 GATES = {"outer": ("xq1", "xq3"), "inner": ("xq2", "xq4")}
 PAIRS = [("xq1", "xb1"), ("xq2", "xb2"), ("xq3", "xb3"), ("xq4", "xb4")]
-
-
-class Cell(Base):
-    def columns(self, xs, bottom, top):
-        for x in xs:
-            self.contact_column(x, bottom, top)
-            self.box(MET1, x - 0.13, bottom, x + 0.13, top)
 
 
 def read_sizes():
@@ -82,8 +75,10 @@ def draw_half(cell, sizes, levels):
     # diffusions, PMOS with no contact on its series node
     for bottom, top in ((N_BOTTOM, levels.n_top), (levels.p_bottom, levels.p_top)):
         cell.box(DIFF, outer - 0.145, bottom, -INNER + 0.145, top)
-    cell.columns([outer, middle, -INNER], N_BOTTOM, levels.n_top)
-    cell.columns([outer, -INNER], levels.p_bottom, levels.p_top)
+    for x in (outer, middle, -INNER):
+        cell.contact_column(x, N_BOTTOM, levels.n_top)
+    for x in (outer, -INNER):
+        cell.contact_column(x, levels.p_bottom, levels.p_top)
 
     # gates from the NMOS row through the channel to the PMOS row
     for gate, (pmos, nmos) in ((outer_gate, GATES["outer"]), (inner_gate, GATES["inner"])):

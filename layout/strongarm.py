@@ -55,7 +55,6 @@ class Cell(Base):
         columns = (left + 0.145, right - 0.145)
         for column in columns:
             self.contact_column(column, bottom, top)
-            self.box(MET1, column - 0.13, bottom, column + 0.13, top)
         return columns[0], gate, columns[1]
 
     def across(self, centre, bottom, width, length):
