@@ -244,17 +244,13 @@ def draw_mid_reset(cell, spine_x, frame_x, edge):
 
 def draw_taps(cell, x1, x2):
     # substrate tap along the bottom, joined to the vss rail at the right end
-    cell.box(TAP, x1, PTAP_Y - 0.22, x2, PTAP_Y + 0.22)
-    cell.box(PSDM, x1 - 0.125, PTAP_Y - 0.325, x2 + 0.125, PTAP_Y + 0.325)
-    cell.tap_contacts(x1, x2, PTAP_Y)
+    cell.tap(x1, x2, PTAP_Y, well=False)
     cell.box(MET1, x2 - 1.2, PTAP_Y - 0.13, x2 - 0.34, PTAP_Y + 0.13)
     cell.box(MET1, x2 - 0.6, PTAP_Y - 0.13, x2 - 0.34, RAIL["vss"] + 0.1)
     cell.via(1, x2 - 0.47, RAIL["vss"])
 
     # well tap along the top of the PMOS row, joined to the vref rail at the left end
-    cell.box(TAP, x1, NTAP_Y - 0.22, x2, NTAP_Y + 0.22)
-    cell.box(NSDM, x1 - 0.125, NTAP_Y - 0.325, x2 + 0.125, NTAP_Y + 0.325)
-    cell.tap_contacts(x1, x2, NTAP_Y)
+    cell.tap(x1, x2, NTAP_Y, well=True)
     cell.box(MET1, x1 + 0.34, RAIL["vref"] - 0.1, x1 + 0.6, NTAP_Y + 0.13)
     cell.via(1, x1 + 0.47, RAIL["vref"])
 

@@ -25,7 +25,7 @@ pictures and the matching of each cell are in the datasheet's Layout section.
 
 | cell | area | picture |
 |---|---|---|
-| cdac, one DAC side | 161.9 um x 72.2 um, 11685 um2 | doc/cdac_layout.png |
+| cdac, one DAC side | 161.9 um x 72.2 um, 11688 um2 | doc/cdac_layout.png |
 | preamp | 29.9 um x 27.9 um, 835 um2 | doc/preamp_layout.png |
 | strongarm | 18.8 um x 12.2 um, 230 um2 | doc/strongarm_layout.png |
 | sr_latch | 4.9 um x 6.1 um, 30 um2 | doc/sr_latch_layout.png |
@@ -127,7 +127,7 @@ doc/crossings.md. The model's comparator noise is a .noise estimate
 | spice/bpswitch.spice | input transmission gate and plate driver of an MSB group (bpswitch), driver alone for the LSB groups (bpdriver) |
 | spice/bpdecode.spice | break-before-make gate decoders of the plate drivers, one a group, kept schematic |
 | spice/dac_side.spice | one DAC side as the converter uses it: cdac and its decoders |
-| layout/cdac.py, preamp.py, strongarm.py, sr_latch.py, bias.py | klayout.db scripts that draw each analog leaf from the sizes of its SPICE file (`make layout`), with the device functions they share in layout/devices.py; layout/picture.py draws doc/CELL_layout.png (`make picture`) |
+| layout/cdac.py, preamp.py, strongarm.py, sr_latch.py, bias.py | klayout.db scripts that draw each analog leaf from the sizes of its SPICE file (`make layout`), with the device functions they share in layout/devices.py; layout/picture.py draws doc/CELL_layout.png (`make picture`), and layout/implants.py checks the source and drain implants of each drawn cell |
 | layout/magic-mim-planes.patch | the change that the shielded bench makes to a copy of the kit's Magic technology file: the MIM planes between the metals, and the capm given met4's coupling |
 | spice/preamp.spice | PMOS LVT pair with res_high_po loads, 15 uA tail mirrored from the bias |
 | spice/strongarm.spice | StrongARM latch, reset while its clock is low |

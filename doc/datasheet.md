@@ -50,11 +50,14 @@ Each drawn cell comes from a short klayout.db script of its own under layout/
 that an edit of the schematic reaches the layout and its extraction. The
 scripts share their device functions (layout/devices.py) and have no router.
 Every cell passes KLayout's and Magic's DRC and netgen's LVS, and every bench
-simulates its extraction, capacitance only.
+simulates its extraction, capacitance only. The sign-off KLayout deck does not
+run the kit's implant rules n/psd.5a, 5b and 9 (enclosure of diffusion and tap
+by 0.125 um, and cover), so layout/implants.py checks them on every drawn cell
+in pytest (tests/test_implants.py) and finds no violation in any of the five.
 
 | cell | size | area | matching | signed off by |
 |---|---|---|---|---|
-| cdac, one DAC side | 161.9 um x 72.2 um | 11685 um2 | MSB and LSB blocks common centroid by group, dummy ring, bridge on the unit grid (doc/bridge.md) | signoff/cdac.toml |
+| cdac, one DAC side | 161.9 um x 72.2 um | 11688 um2 | MSB and LSB blocks common centroid by group, dummy ring, bridge on the unit grid (doc/bridge.md) | signoff/cdac.toml |
 | preamp | 29.9 um x 27.9 um | 835 um2 | input pair ABBA ABBA BAAB in units of two fingers with end dummies, tail in two rows with end dummies, each load four 24 um segments interleaved DBAABABBAD, the cell mirrored about the pair | signoff/comparator.toml |
 | strongarm | 18.8 um x 12.2 um | 230 um2 | halves mirrored about the axis, cross-coupling through two crossings of opposite order, end dummies on the input row | signoff/comparator.toml |
 | sr_latch | 4.9 um x 6.1 um | 30 um2 | NOR halves mirrored | signoff/comparator.toml |
