@@ -8,7 +8,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+from devices import DIFF, NSDM, PSDM, TAP
+
 ENCLOSURE = 0.125  # n/psd.5a and 5b
 
 
